@@ -1,0 +1,297 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==========================================================} -600 -760 0 0 0.3 0.3 {}
+T {bias   reference mirrors, centring loop and trim} -600 -730 0 0 0.3 0.3 {}
+T {==========================================================} -600 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -640 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -600 -610 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -600 -580 0 0 {name=p3 lab=IREF}
+C {ipin.sym} -600 -550 0 0 {name=p4 lab=LK}
+C {ipin.sym} -600 -520 0 0 {name=p5 lab=RUN}
+C {ipin.sym} -600 -490 0 0 {name=p6 lab=TRIM0}
+C {ipin.sym} -600 -460 0 0 {name=p7 lab=TRIM1}
+C {ipin.sym} -600 -430 0 0 {name=p8 lab=TRIM2}
+C {ipin.sym} -600 -400 0 0 {name=p9 lab=TRIM3}
+C {ipin.sym} -600 -370 0 0 {name=p10 lab=TRA}
+C {ipin.sym} -600 -340 0 0 {name=p11 lab=TRB}
+C {opin.sym} -600 -310 0 0 {name=p12 lab=RUNA}
+C {opin.sym} -600 -280 0 0 {name=p13 lab=RUNB}
+C {opin.sym} -600 -250 0 0 {name=p14 lab=VBN}
+C {opin.sym} -600 -220 0 0 {name=p15 lab=VCASP}
+C {opin.sym} -600 -190 0 0 {name=p16 lab=VLOOP}
+C {iopin.sym} -600 -160 0 0 {name=p17 lab=ICH1}
+C {iopin.sym} -600 -130 0 0 {name=p18 lab=ICH2}
+C {iopin.sym} -600 -100 0 0 {name=p19 lab=IREP}
+T {IREF also serves as VBP, the 5 nA PMOS unit gate} -600 -60 0 0 0.2 0.2 {}
+T {reference} 0 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MR l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -590 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} -20 -560 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 -530 0 1 {name=l3 lab=IREF}
+C {lab_pin.sym} 20 -560 0 1 {name=l4 lab=VDDA}
+T {IREF diode, unit 1u/10u at 5 nA} 40 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MB1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -450 0 1 {name=l5 lab=VDDA}
+C {lab_pin.sym} -20 -420 0 0 {name=l6 lab=IREF}
+C {lab_pin.sym} 20 -390 0 1 {name=l7 lab=VBN}
+C {lab_pin.sym} 20 -420 0 1 {name=l8 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MB2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l9 lab=VBN}
+C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=VBN}
+C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=VSS}
+T {VBN diode, NMOS unit 0.5u/10u at 5 nA} 40 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=MK2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -190 0 1 {name=l13 lab=VDDA}
+C {lab_pin.sym} -20 -160 0 0 {name=l14 lab=VCASP}
+C {lab_pin.sym} 20 -130 0 1 {name=l15 lab=VCASP}
+C {lab_pin.sym} 20 -160 0 1 {name=l16 lab=VDDA}
+T {weak diode, VCASP about VDDA - 0.5 V} 40 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MK1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=VCASP}
+C {lab_pin.sym} -20 -40 0 0 {name=l18 lab=VBN}
+C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPD l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l21 lab=VDDA}
+C {lab_pin.sym} -20 100 0 0 {name=l22 lab=VP}
+C {lab_pin.sym} 20 130 0 1 {name=l23 lab=VP}
+C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VDDA}
+T {preset diode, one loop unit 2u/20u at 5 nA} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MP0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VP}
+C {lab_pin.sym} -20 220 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 20 250 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 220 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MDD l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l29 lab=VDDA}
+C {lab_pin.sym} -20 360 0 0 {name=l30 lab=VD}
+C {lab_pin.sym} 20 390 0 1 {name=l31 lab=VD}
+C {lab_pin.sym} 20 360 0 1 {name=l32 lab=VDDA}
+T {dummy node near VLOOP for the idle pump currents} 40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MD0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l33 lab=VD}
+C {lab_pin.sym} -20 480 0 0 {name=l34 lab=VBN}
+C {lab_pin.sym} 20 510 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 480 0 1 {name=l36 lab=VSS}
+T {loop masters, gates on VLOOP, one unit is 2u/20u} 600 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=M1 l=20u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -590 0 1 {name=l37 lab=VDDA}
+C {lab_pin.sym} 580 -560 0 0 {name=l38 lab=VLOOP}
+C {lab_pin.sym} 620 -530 0 1 {name=l39 lab=ICH1}
+C {lab_pin.sym} 620 -560 0 1 {name=l40 lab=VDDA}
+T {ILO1 base, 4.5 units, gm sinks its share} 640 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M2 l=20u w=6.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -450 0 1 {name=l41 lab=VDDA}
+C {lab_pin.sym} 580 -420 0 0 {name=l42 lab=VLOOP}
+C {lab_pin.sym} 620 -390 0 1 {name=l43 lab=ICH2}
+C {lab_pin.sym} 620 -420 0 1 {name=l44 lab=VDDA}
+T {ILO2, 96.5 % of the replica, 124 um2 for mismatch} 640 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -280 0 0 {name=M3 l=20u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -310 0 1 {name=l45 lab=VDDA}
+C {lab_pin.sym} 580 -280 0 0 {name=l46 lab=VLOOP}
+C {lab_pin.sym} 620 -250 0 1 {name=l47 lab=IREP}
+C {lab_pin.sym} 620 -280 0 1 {name=l48 lab=VDDA}
+T {replica, equal to ILO2 at mid code, 3.2 units} 640 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CLP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -310 0 1 {name=l49 lab=VLOOP}
+C {lab_pin.sym} 800 -250 0 1 {name=l50 lab=VDDA}
+T {loop capacitor 1 pF to VDDA, with 2 pF of master gates} 820 -230 0 0 0.2 0.2 {}
+T {preset while RUN is low} 600 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MTN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -110 0 1 {name=l51 lab=VLOOP}
+C {lab_pin.sym} 580 -80 0 0 {name=l52 lab=RUNN}
+C {lab_pin.sym} 620 -50 0 1 {name=l53 lab=VP}
+C {lab_pin.sym} 620 -80 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=MTP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -110 0 1 {name=l55 lab=VP}
+C {lab_pin.sym} 780 -80 0 0 {name=l56 lab=RUN}
+C {lab_pin.sym} 820 -50 0 1 {name=l57 lab=VLOOP}
+C {lab_pin.sym} 820 -80 0 1 {name=l58 lab=VDDA}
+T {transmission gate; off with VLOOP near VP, so it barely leaks} 640 -20 0 0 0.2 0.2 {}
+T {trim on ILO2 after the loop, a low TRIM bit adds its step} 1200 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MT0A l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -590 0 1 {name=l59 lab=VDDA}
+C {lab_pin.sym} 1180 -560 0 0 {name=l60 lab=VLOOP}
+C {lab_pin.sym} 1220 -530 0 1 {name=l61 lab=T0M}
+C {lab_pin.sym} 1220 -560 0 1 {name=l62 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -440 0 0 {name=MT0B l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -470 0 1 {name=l63 lab=T0M}
+C {lab_pin.sym} 1180 -440 0 0 {name=l64 lab=VLOOP}
+C {lab_pin.sym} 1220 -410 0 1 {name=l65 lab=T0}
+C {lab_pin.sym} 1220 -440 0 1 {name=l66 lab=VDDA}
+T {0.5 % of ILO2, two 1 % units in series} 1240 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -560 0 0 {name=MT1 l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -590 0 1 {name=l67 lab=VDDA}
+C {lab_pin.sym} 1480 -560 0 0 {name=l68 lab=VLOOP}
+C {lab_pin.sym} 1520 -530 0 1 {name=l69 lab=T1}
+C {lab_pin.sym} 1520 -560 0 1 {name=l70 lab=VDDA}
+T {1 %, 0.15u/47u} 1540 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -440 0 0 {name=MT2 l=47u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -470 0 1 {name=l71 lab=VDDA}
+C {lab_pin.sym} 1480 -440 0 0 {name=l72 lab=VLOOP}
+C {lab_pin.sym} 1520 -410 0 1 {name=l73 lab=T2}
+C {lab_pin.sym} 1520 -440 0 1 {name=l74 lab=VDDA}
+T {2 %} 1540 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -320 0 0 {name=MT3 l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -350 0 1 {name=l75 lab=VDDA}
+C {lab_pin.sym} 1480 -320 0 0 {name=l76 lab=VLOOP}
+C {lab_pin.sym} 1520 -290 0 1 {name=l77 lab=T3}
+C {lab_pin.sym} 1520 -320 0 1 {name=l78 lab=VDDA}
+T {4 %} 1540 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -560 0 0 {name=MS0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -590 0 1 {name=l79 lab=T0}
+C {lab_pin.sym} 1780 -560 0 0 {name=l80 lab=TRIM0}
+C {lab_pin.sym} 1820 -530 0 1 {name=l81 lab=ICH2}
+C {lab_pin.sym} 1820 -560 0 1 {name=l82 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -440 0 0 {name=MS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -470 0 1 {name=l83 lab=T1}
+C {lab_pin.sym} 1780 -440 0 0 {name=l84 lab=TRIM1}
+C {lab_pin.sym} 1820 -410 0 1 {name=l85 lab=ICH2}
+C {lab_pin.sym} 1820 -440 0 1 {name=l86 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -320 0 0 {name=MS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -350 0 1 {name=l87 lab=T2}
+C {lab_pin.sym} 1780 -320 0 0 {name=l88 lab=TRIM2}
+C {lab_pin.sym} 1820 -290 0 1 {name=l89 lab=ICH2}
+C {lab_pin.sym} 1820 -320 0 1 {name=l90 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MS3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 1 {name=l91 lab=T3}
+C {lab_pin.sym} 1780 -200 0 0 {name=l92 lab=TRIM3}
+C {lab_pin.sym} 1820 -170 0 1 {name=l93 lab=ICH2}
+C {lab_pin.sym} 1820 -200 0 1 {name=l94 lab=VDDA}
+T {trim switches, an open one leaves its unit off} 1840 -250 0 0 0.2 0.2 {}
+T {charge pump, both currents always flow, steered to VLOOP or VD} 1200 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MCP l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 1 {name=l95 lab=VDDA}
+C {lab_pin.sym} 1180 100 0 0 {name=l96 lab=IREF}
+C {lab_pin.sym} 1220 130 0 1 {name=l97 lab=CPC}
+C {lab_pin.sym} 1220 100 0 1 {name=l98 lab=VDDA}
+T {2.5 nA source for early errors} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 170 0 0 {name=MCPC l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 140 0 1 {name=l180 lab=CPC}
+C {lab_pin.sym} 980 170 0 0 {name=l181 lab=VCASP}
+C {lab_pin.sym} 1020 200 0 1 {name=l182 lab=CPP}
+C {lab_pin.sym} 1020 170 0 1 {name=l183 lab=VDDA}
+T {cascode: the source drain must not swing on the reference gate} 860 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MDN l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 1 {name=l99 lab=CPP}
+C {lab_pin.sym} 1180 240 0 0 {name=l100 lab=DNN}
+C {lab_pin.sym} 1220 270 0 1 {name=l101 lab=VLOOP}
+C {lab_pin.sym} 1220 240 0 1 {name=l102 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MDNB l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 210 0 1 {name=l103 lab=CPP}
+C {lab_pin.sym} 1380 240 0 0 {name=l104 lab=DN}
+C {lab_pin.sym} 1420 270 0 1 {name=l105 lab=VD}
+C {lab_pin.sym} 1420 240 0 1 {name=l106 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=MUP l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 350 0 1 {name=l107 lab=VLOOP}
+C {lab_pin.sym} 1180 380 0 0 {name=l108 lab=UP}
+C {lab_pin.sym} 1220 410 0 1 {name=l109 lab=CPN}
+C {lab_pin.sym} 1220 380 0 1 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 380 0 0 {name=MUPB l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 350 0 1 {name=l111 lab=VD}
+C {lab_pin.sym} 1380 380 0 0 {name=l112 lab=UPN}
+C {lab_pin.sym} 1420 410 0 1 {name=l113 lab=CPN}
+C {lab_pin.sym} 1420 380 0 1 {name=l114 lab=VSS}
+T {steering keeps CPN high, so the open switch sees negative VGS} 1440 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MCN l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 490 0 1 {name=l115 lab=CPN}
+C {lab_pin.sym} 1180 520 0 0 {name=l116 lab=VBN}
+C {lab_pin.sym} 1220 550 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 1220 520 0 1 {name=l118 lab=VSS}
+T {2.5 nA sink for late errors} 1240 570 0 0 0.2 0.2 {}
+T {phase detector: replica A from the LK fall, B from A's trip, B against the next fall} 0 660 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 760 0 0 {name=XI1 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 60 760 0 0 {name=l119 lab=LK}
+C {lab_pin.sym} 140 760 0 1 {name=l120 lab=LKN}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 860 0 0 {name=XI4 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 60 860 0 0 {name=l121 lab=RUN}
+C {lab_pin.sym} 140 860 0 1 {name=l122 lab=RUNN}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 780 0 0 {name=XPH VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 310 760 0 0 {name=l123 lab=LKN}
+C {lab_pin.sym} 310 780 0 0 {name=l124 lab=PHN}
+C {lab_pin.sym} 310 800 0 0 {name=l125 lab=RUN}
+C {lab_pin.sym} 490 760 0 1 {name=l126 lab=PH}
+C {lab_pin.sym} 490 780 0 1 {name=l127 lab=PHN}
+T {PH toggles at each LK fall: one lock period measures, the next clears} 300 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 700 780 0 0 {name=XN1 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 640 760 0 0 {name=l128 lab=PHN}
+C {lab_pin.sym} 640 800 0 0 {name=l129 lab=LK}
+C {lab_pin.sym} 760 780 0 1 {name=l130 lab=CLRN}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1000 780 0 0 {name=XA0 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 940 760 0 0 {name=l131 lab=CLRN}
+C {lab_pin.sym} 940 800 0 0 {name=l132 lab=RUN}
+C {lab_pin.sym} 1060 780 0 1 {name=l133 lab=DRST}
+T {clears both trip flags in the high half of the idle period} 640 720 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1000 0 0 {name=XAD VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 310 980 0 0 {name=l134 lab=TRA}
+C {lab_pin.sym} 310 1000 0 0 {name=l135 lab=VDDA}
+C {lab_pin.sym} 310 1020 0 0 {name=l136 lab=DRST}
+C {lab_pin.sym} 490 980 0 1 {name=l137 lab=AD}
+C {lab_pin.sym} 490 1000 0 1 {name=l138 lab=ADN}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1200 0 0 {name=XBD VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 310 1180 0 0 {name=l139 lab=TRB}
+C {lab_pin.sym} 310 1200 0 0 {name=l140 lab=VDDA}
+C {lab_pin.sym} 310 1220 0 0 {name=l141 lab=DRST}
+C {lab_pin.sym} 490 1180 0 1 {name=l142 lab=BD}
+C {lab_pin.sym} 490 1200 0 1 {name=l143 lab=BDN}
+T {trip flags, clocked by the replica trips} 300 1260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 700 1000 0 0 {name=XA1 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 640 980 0 0 {name=l144 lab=PH}
+C {lab_pin.sym} 640 1020 0 0 {name=l145 lab=ADN}
+C {lab_pin.sym} 760 1000 0 1 {name=l146 lab=RUNA}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 700 1200 0 0 {name=XA2 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 640 1180 0 0 {name=l147 lab=AD}
+C {lab_pin.sym} 640 1220 0 0 {name=l148 lab=BDN}
+C {lab_pin.sym} 760 1200 0 1 {name=l149 lab=RUNB}
+C {sg13g2_stdcells/sg13g2_and4_1.sym} 1000 1100 0 0 {name=XA3 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 940 1040 0 0 {name=l150 lab=PHN}
+C {lab_pin.sym} 940 1080 0 0 {name=l151 lab=LKN}
+C {lab_pin.sym} 940 1120 0 0 {name=l152 lab=BDN}
+C {lab_pin.sym} 940 1160 0 0 {name=l153 lab=RUN}
+C {lab_pin.sym} 1060 1100 0 1 {name=l154 lab=UP}
+T {late: from the LK fall until B trips, full scale if it never does} 900 1200 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 1100 0 0 {name=XI2 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1260 1100 0 0 {name=l155 lab=UP}
+C {lab_pin.sym} 1340 1100 0 1 {name=l156 lab=UPN}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1000 1350 0 0 {name=XA4 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 940 1330 0 0 {name=l157 lab=PH}
+C {lab_pin.sym} 940 1370 0 0 {name=l158 lab=BD}
+C {lab_pin.sym} 1060 1350 0 1 {name=l159 lab=DN}
+T {early: from B's trip until the LK fall} 900 1410 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 1350 0 0 {name=XI3 VDD=VDDA VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1260 1350 0 0 {name=l160 lab=DN}
+C {lab_pin.sym} 1340 1350 0 1 {name=l161 lab=DNN}
+T {estimated wire loads} 1700 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1700 70 0 1 {name=l162 lab=VLOOP}
+C {lab_pin.sym} 1700 130 0 1 {name=l163 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 100 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1800 70 0 1 {name=l164 lab=ICH1}
+C {lab_pin.sym} 1800 130 0 1 {name=l165 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1900 70 0 1 {name=l166 lab=ICH2}
+C {lab_pin.sym} 1900 130 0 1 {name=l167 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 100 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 70 0 1 {name=l168 lab=IREP}
+C {lab_pin.sym} 2000 130 0 1 {name=l169 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1700 250 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1700 220 0 1 {name=l170 lab=IREF}
+C {lab_pin.sym} 1700 280 0 1 {name=l171 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 220 0 1 {name=l172 lab=VBN}
+C {lab_pin.sym} 1800 280 0 1 {name=l173 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 250 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1900 220 0 1 {name=l174 lab=VCASP}
+C {lab_pin.sym} 1900 280 0 1 {name=l175 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 250 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2000 220 0 1 {name=l176 lab=RUNA}
+C {lab_pin.sym} 2000 280 0 1 {name=l177 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 250 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 220 0 1 {name=l178 lab=RUNB}
+C {lab_pin.sym} 2100 280 0 1 {name=l179 lab=VSS}
+T {VLOOP, IREF, VBN, VCASP 20 fF across the core, charge lines 10 fF} 1720 320 0 0 0.2 0.2 {}

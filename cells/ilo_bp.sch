@@ -1,0 +1,165 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==========================================================} -600 -660 0 0 0.3 0.3 {}
+T {ilo_bp   ILO2, band-pass oscillator r = 0.27, with replica} -600 -630 0 0 0.3 0.3 {}
+T {==========================================================} -600 -600 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -540 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -600 -510 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -600 -480 0 0 {name=p3 lab=ICH}
+C {iopin.sym} -600 -450 0 0 {name=p4 lab=IREP}
+C {ipin.sym} -600 -420 0 0 {name=p5 lab=VCASP}
+C {ipin.sym} -600 -390 0 0 {name=p6 lab=VBP}
+C {ipin.sym} -600 -330 0 0 {name=p8 lab=LK}
+C {ipin.sym} -600 -300 0 0 {name=p9 lab=RUN}
+C {ipin.sym} -600 -270 0 0 {name=p10 lab=RUNA}
+C {ipin.sym} -600 -240 0 0 {name=p11 lab=RUNB}
+C {opin.sym} -600 -210 0 0 {name=p12 lab=Q}
+C {opin.sym} -600 -180 0 0 {name=p13 lab=QB}
+C {opin.sym} -600 -150 0 0 {name=p14 lab=TRA}
+C {opin.sym} -600 -120 0 0 {name=p15 lab=TRB}
+T {local cascodes} -300 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=MC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -230 0 1 {name=l1 lab=ICH}
+C {lab_pin.sym} -320 -200 0 0 {name=l2 lab=VCASP}
+C {lab_pin.sym} -280 -170 0 1 {name=l3 lab=ICHL}
+C {lab_pin.sym} -280 -200 0 1 {name=l4 lab=VDDA}
+T {ILO2 charge, 2 fF drain} -260 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -50 0 0 {name=MCR l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -80 0 1 {name=l5 lab=IREP}
+C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=VCASP}
+C {lab_pin.sym} -280 -20 0 1 {name=l7 lab=IREPL}
+C {lab_pin.sym} -280 -50 0 1 {name=l8 lab=VDDA}
+T {replica charge, same device} -260 -100 0 0 0.2 0.2 {}
+T {comparator source reference, shared with the replica} -300 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 150 0 0 {name=MV1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 120 0 1 {name=l9 lab=VDDA}
+C {lab_pin.sym} -320 150 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} -280 180 0 1 {name=l11 lab=VS}
+C {lab_pin.sym} -280 150 0 1 {name=l12 lab=VDDA}
+T {one 5 nA unit} -260 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=MV2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 270 0 1 {name=l13 lab=VS}
+C {lab_pin.sym} -320 300 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} -280 330 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} -280 300 0 1 {name=l16 lab=VS}
+T {diode to VSS, VS about 0.25 V, own well} -260 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CV model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 270 0 1 {name=l17 lab=VS}
+C {lab_pin.sym} -100 330 0 1 {name=l18 lab=VSS}
+T {600 fF, absorbs the trip current} -80 350 0 0 0.2 0.2 {}
+T {ILO2, locked to Q1} 300 -300 0 0 0.25 0.25 {}
+C {ilo_osc.sym} 300 -100 0 0 {name=XO}
+C {lab_pin.sym} 220 -240 0 0 {name=l19 lab=VDDA}
+C {lab_pin.sym} 220 -220 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 220 -200 0 0 {name=l21 lab=VBP}
+C {lab_pin.sym} 220 -180 0 0 {name=l22 lab=VCASP}
+C {lab_pin.sym} 220 -160 0 0 {name=l23 lab=VS}
+C {lab_pin.sym} 220 -140 0 0 {name=l24 lab=ICHL}
+C {lab_pin.sym} 220 -120 0 0 {name=l25 lab=LK}
+C {lab_pin.sym} 220 -100 0 0 {name=l26 lab=RUN}
+C {lab_pin.sym} 380 -200 0 1 {name=l27 lab=Q}
+C {lab_pin.sym} 380 -180 0 1 {name=l28 lab=QB}
+C {lab_pin.sym} 380 -140 0 1 {name=l29 lab=CLA}
+C {lab_pin.sym} 380 -120 0 1 {name=l30 lab=CLB}
+C {lab_pin.sym} 380 -100 0 1 {name=l31 lab=CIA}
+C {lab_pin.sym} 380 -80 0 1 {name=l32 lab=CIB}
+T {replica sides, ramped one after the other by the centring loop} 300 150 0 0 0.25 0.25 {}
+C {ilo_side.sym} 300 350 0 0 {name=XRA}
+C {lab_pin.sym} 220 230 0 0 {name=l33 lab=VDDA}
+C {lab_pin.sym} 220 250 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 220 270 0 0 {name=l35 lab=VBP}
+C {lab_pin.sym} 220 290 0 0 {name=l36 lab=VCASP}
+C {lab_pin.sym} 220 310 0 0 {name=l37 lab=VS}
+C {lab_pin.sym} 220 330 0 0 {name=l38 lab=IREPL}
+C {lab_pin.sym} 220 350 0 0 {name=l39 lab=RUNAN}
+C {lab_pin.sym} 220 370 0 0 {name=l40 lab=RUNAN}
+C {lab_pin.sym} 220 390 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 220 410 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 380 330 0 1 {name=l43 lab=CLRA}
+C {lab_pin.sym} 380 350 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 380 370 0 1 {name=l45 lab=TRA}
+C {ilo_side.sym} 300 700 0 0 {name=XRB}
+C {lab_pin.sym} 220 580 0 0 {name=l46 lab=VDDA}
+C {lab_pin.sym} 220 600 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 220 620 0 0 {name=l48 lab=VBP}
+C {lab_pin.sym} 220 640 0 0 {name=l49 lab=VCASP}
+C {lab_pin.sym} 220 660 0 0 {name=l50 lab=VS}
+C {lab_pin.sym} 220 680 0 0 {name=l51 lab=IREPL}
+C {lab_pin.sym} 220 700 0 0 {name=l52 lab=RUNA}
+C {lab_pin.sym} 220 720 0 0 {name=l53 lab=RUNBN}
+C {lab_pin.sym} 220 740 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 220 760 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 380 680 0 1 {name=l56 lab=CLRB}
+C {lab_pin.sym} 380 700 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 380 720 0 1 {name=l58 lab=TRB}
+T {the replica's injection switches stay off but load its node as in ILO2} 420 420 0 0 0.2 0.2 {}
+T {replica run inverters} -300 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=MP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 570 0 1 {name=l59 lab=VDDA}
+C {lab_pin.sym} -320 600 0 0 {name=l60 lab=RUNA}
+C {lab_pin.sym} -280 630 0 1 {name=l61 lab=RUNAN}
+C {lab_pin.sym} -280 600 0 1 {name=l62 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=MN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 690 0 1 {name=l63 lab=RUNAN}
+C {lab_pin.sym} -320 720 0 0 {name=l64 lab=RUNA}
+C {lab_pin.sym} -280 750 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} -280 720 0 1 {name=l66 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 600 0 0 {name=MP2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 570 0 1 {name=l67 lab=VDDA}
+C {lab_pin.sym} -120 600 0 0 {name=l68 lab=RUNB}
+C {lab_pin.sym} -80 630 0 1 {name=l69 lab=RUNBN}
+C {lab_pin.sym} -80 600 0 1 {name=l70 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 720 0 0 {name=MN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 690 0 1 {name=l71 lab=RUNBN}
+C {lab_pin.sym} -120 720 0 0 {name=l72 lab=RUNB}
+C {lab_pin.sym} -80 750 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} -80 720 0 1 {name=l74 lab=VSS}
+T {C_L, C_INJ and the replica loads} 800 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CLA model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -230 0 1 {name=l75 lab=CLA}
+C {lab_pin.sym} 800 -170 0 1 {name=l76 lab=VSS}
+T {C_L, 434 fF of a 510 fF node} 820 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CLB model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 1 {name=l77 lab=CLB}
+C {lab_pin.sym} 1000 -170 0 1 {name=l78 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CIA model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l79 lab=CIA}
+C {lab_pin.sym} 800 30 0 1 {name=l80 lab=VSS}
+T {C_INJ, 138 fF for r = 0.27} 820 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CIB model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 1 {name=l81 lab=CIB}
+C {lab_pin.sym} 1000 30 0 1 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CLRA model=cap_cmim w=18.1e-6 l=18.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 1 {name=l83 lab=CLRA}
+C {lab_pin.sym} 800 230 0 1 {name=l84 lab=VSS}
+T {replica node 19/17 of an ILO2 side at equal current} 820 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CLRB model=cap_cmim w=18.1e-6 l=18.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 1 {name=l85 lab=CLRB}
+C {lab_pin.sym} 1000 230 0 1 {name=l86 lab=VSS}
+T {estimated wire loads} 800 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 470 0 1 {name=l87 lab=CLA}
+C {lab_pin.sym} 800 530 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 470 0 1 {name=l89 lab=CLB}
+C {lab_pin.sym} 900 530 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 1 {name=l91 lab=CLRA}
+C {lab_pin.sym} 1000 530 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1100 470 0 1 {name=l93 lab=CLRB}
+C {lab_pin.sym} 1100 530 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 1 {name=l95 lab=Q}
+C {lab_pin.sym} 1200 530 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 470 0 1 {name=l97 lab=TRA}
+C {lab_pin.sym} 1300 530 0 1 {name=l98 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 470 0 1 {name=l99 lab=TRB}
+C {lab_pin.sym} 1400 530 0 1 {name=l100 lab=VSS}
+T {CL 3 fF each, Q 10 fF, trip lines 5 fF to the bias cell} 820 560 0 0 0.2 0.2 {}
