@@ -20,6 +20,7 @@ all: netlists rtl
 netlists: $(NETLISTS)
 
 $(BUILD)/xschem/ilo_a2p.spice $(BUILD)/xschem/ilo_bp.spice: $(wildcard cells/ilo_side.*) $(wildcard cells/ilo_osc.*)
+$(BUILD)/xschem/bias.spice: $(wildcard cells/tob_*)
 
 # xschem exits 0 even when it writes nothing, so the rule checks its output.
 $(BUILD)/xschem/%.spice: cells/%.sch
@@ -65,3 +66,49 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Jobs
+# ------------------------------------------------------------------------------
+
+TONE_FIGURES   := mod_2500_pts mod_625_pts selectivity_db
+TONE_LINES     := $(subst $(eval) ,|,$(TONE_FIGURES))
+RULE           := ==============================================================================
+TONE50_CORNERS := slow fast
+TONE50         := $(TONE50_CORNERS:%=sweep-tone50-%)
+
+.PHONY: tone sweep-tone50 $(TONE50)
+
+# A figure printed as none, or not at all, fails the job.
+tone: all
+	@mkdir -p $(BUILD)/jobs
+	@echo "signoff sim signoff/tobilo.toml tone --corner tt > $(BUILD)/jobs/tone.log"
+	@signoff sim signoff/tobilo.toml tone --corner tt > $(BUILD)/jobs/tone.log 2>&1; status=$$?; \
+	 grep -E '$(TONE_LINES)' $(BUILD)/jobs/tone.log; \
+	 [ $$status -eq 0 ] || { cat $(BUILD)/jobs/tone.log; echo "tone: signoff sim exited $$status"; exit $$status; }; \
+	 for figure in $(TONE_FIGURES); do \
+	     grep -Eq "(^|[ ,])$$figure=[-+.0-9]" $(BUILD)/jobs/tone.log || { echo "tone: no value of $$figure"; exit 1; }; \
+	 done
+
+# Each corner records its output and exit status, failed or not; the sweep fails after both.
+sweep-tone50: $(TONE50)
+	@status=0; for corner in $(TONE50_CORNERS); do \
+	     echo "tone50_$$corner: $$(tail -n 1 runs/tone50_$$corner.txt)"; \
+	     [ "$$(tail -n 1 runs/tone50_$$corner.txt)" = "exit status 0" ] || status=1; \
+	 done; exit $$status
+
+$(TONE50): sweep-tone50-%: all
+	@mkdir -p runs $(BUILD)/jobs
+	@command="signoff sim signoff/tobilo.toml tone --corner $* --at amp=0.05 --out $(BUILD)/signoff/tone50_$*"; \
+	 echo "$$command"; \
+	 $$command > $(BUILD)/jobs/tone50_$*.log 2>&1; status=$$?; \
+	 { echo "# $(RULE)"; \
+	   echo "# tone50_$*.txt   Tone bench at 50 mV amplitude, $* corner"; \
+	   echo "# $(RULE)"; \
+	   echo; \
+	   echo "$$command"; \
+	   echo; \
+	   cat $(BUILD)/jobs/tone50_$*.log; \
+	   echo; \
+	   echo "exit status $$status"; } > runs/tone50_$*.txt; \
+	 cat runs/tone50_$*.txt

@@ -58,14 +58,15 @@ C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPD l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l21 lab=VDDA}
-C {lab_pin.sym} -20 100 0 0 {name=l22 lab=VP}
-C {lab_pin.sym} 20 130 0 1 {name=l23 lab=VP}
+C {lab_pin.sym} -20 100 0 0 {name=l22 lab=VLOOP}
+C {lab_pin.sym} 20 130 0 1 {name=l23 lab=VPD}
 C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VDDA}
-T {preset diode, one loop unit 2u/20u at 5 nA} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MP0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VP}
+T {preset unit on VLOOP, closed round the follower while RUN is low} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MP0 l=10u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VPD}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=VSS}
+T {4.4 nA, the typical unit current} 40 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MDD l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l29 lab=VDDA}
@@ -79,12 +80,12 @@ C {lab_pin.sym} -20 480 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 20 510 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l36 lab=VSS}
 T {loop masters, gates on VLOOP, one unit is 2u/20u} 600 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=M1 l=20u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=M1 l=20u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -590 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 580 -560 0 0 {name=l38 lab=VLOOP}
 C {lab_pin.sym} 620 -530 0 1 {name=l39 lab=ICH1}
 C {lab_pin.sym} 620 -560 0 1 {name=l40 lab=VDDA}
-T {ILO1 base, 4.5 units, gm sinks its share} 640 -610 0 0 0.2 0.2 {}
+T {ILO1 base, 5 units, gm sinks its share} 640 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M2 l=20u w=6.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -450 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 580 -420 0 0 {name=l42 lab=VLOOP}
@@ -97,22 +98,40 @@ C {lab_pin.sym} 580 -280 0 0 {name=l46 lab=VLOOP}
 C {lab_pin.sym} 620 -250 0 1 {name=l47 lab=IREP}
 C {lab_pin.sym} 620 -280 0 1 {name=l48 lab=VDDA}
 T {replica, equal to ILO2 at mid code, 3.2 units} 640 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CLP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -310 0 1 {name=l49 lab=VLOOP}
+C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CLP model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -310 0 1 {name=l49 lab=VLOOPC}
 C {lab_pin.sym} 800 -250 0 1 {name=l50 lab=VDDA}
-T {loop capacitor 1 pF to VDDA, with 2 pF of master gates} 820 -230 0 0 0.2 0.2 {}
+T {loop capacitor 2 pF to VDDA} 820 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MFB l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 1 {name=l184 lab=VDDA}
+C {lab_pin.sym} 980 -400 0 0 {name=l185 lab=IREF}
+C {lab_pin.sym} 1020 -370 0 1 {name=l186 lab=VLOOP}
+C {lab_pin.sym} 1020 -400 0 1 {name=l187 lab=VDDA}
+T {follower bias, 20 nA} 1040 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -280 0 0 {name=MF l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -310 0 1 {name=l188 lab=VLOOP}
+C {lab_pin.sym} 980 -280 0 0 {name=l189 lab=VLOOPC}
+C {lab_pin.sym} 1020 -250 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 1020 -280 0 1 {name=l191 lab=VLOOP}
+T {source follower, 0.37 V up: the masters' gate leakage stays off VLOOPC} 1040 -330 0 0 0.2 0.2 {}
 T {preset while RUN is low} 600 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MTN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -110 0 1 {name=l51 lab=VLOOP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MTN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -110 0 1 {name=l51 lab=VLOOPC}
 C {lab_pin.sym} 580 -80 0 0 {name=l52 lab=RUNN}
-C {lab_pin.sym} 620 -50 0 1 {name=l53 lab=VP}
+C {lab_pin.sym} 620 -50 0 1 {name=l53 lab=TGM}
 C {lab_pin.sym} 620 -80 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=MTP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -110 0 1 {name=l55 lab=VP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=MTN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 10 0 1 {name=l192 lab=TGM}
+C {lab_pin.sym} 580 40 0 0 {name=l193 lab=RUNN}
+C {lab_pin.sym} 620 70 0 1 {name=l194 lab=VPD}
+C {lab_pin.sym} 620 40 0 1 {name=l195 lab=VSS}
+T {stacked minimum-length NMOS, the kit's least leaky at fast} 640 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=MTP l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -110 0 1 {name=l55 lab=VPD}
 C {lab_pin.sym} 780 -80 0 0 {name=l56 lab=RUN}
-C {lab_pin.sym} 820 -50 0 1 {name=l57 lab=VLOOP}
+C {lab_pin.sym} 820 -50 0 1 {name=l57 lab=VLOOPC}
 C {lab_pin.sym} 820 -80 0 1 {name=l58 lab=VDDA}
-T {transmission gate; off with VLOOP near VP, so it barely leaks} 640 -20 0 0 0.2 0.2 {}
+T {transmission gate, open once RUN is high} 640 -20 0 0 0.2 0.2 {}
 T {trim on ILO2 after the loop, a low TRIM bit adds its step} 1200 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MT0A l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -590 0 1 {name=l59 lab=VDDA}
@@ -165,22 +184,16 @@ C {lab_pin.sym} 1820 -170 0 1 {name=l93 lab=ICH2}
 C {lab_pin.sym} 1820 -200 0 1 {name=l94 lab=VDDA}
 T {trim switches, an open one leaves its unit off} 1840 -250 0 0 0.2 0.2 {}
 T {charge pump, both currents always flow, steered to VLOOP or VD} 1200 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MCP l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MCP l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l95 lab=VDDA}
 C {lab_pin.sym} 1180 100 0 0 {name=l96 lab=IREF}
-C {lab_pin.sym} 1220 130 0 1 {name=l97 lab=CPC}
+C {lab_pin.sym} 1220 130 0 1 {name=l97 lab=CPP}
 C {lab_pin.sym} 1220 100 0 1 {name=l98 lab=VDDA}
-T {2.5 nA source for early errors} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 170 0 0 {name=MCPC l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 140 0 1 {name=l180 lab=CPC}
-C {lab_pin.sym} 980 170 0 0 {name=l181 lab=VCASP}
-C {lab_pin.sym} 1020 200 0 1 {name=l182 lab=CPP}
-C {lab_pin.sym} 1020 170 0 1 {name=l183 lab=VDDA}
-T {cascode: the source drain must not swing on the reference gate} 860 210 0 0 0.2 0.2 {}
+T {1.5 nA source for early errors} 1240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MDN l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 1 {name=l99 lab=CPP}
 C {lab_pin.sym} 1180 240 0 0 {name=l100 lab=DNN}
-C {lab_pin.sym} 1220 270 0 1 {name=l101 lab=VLOOP}
+C {lab_pin.sym} 1220 270 0 1 {name=l101 lab=VLOOPC}
 C {lab_pin.sym} 1220 240 0 1 {name=l102 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MDNB l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 210 0 1 {name=l103 lab=CPP}
@@ -188,7 +201,7 @@ C {lab_pin.sym} 1380 240 0 0 {name=l104 lab=DN}
 C {lab_pin.sym} 1420 270 0 1 {name=l105 lab=VD}
 C {lab_pin.sym} 1420 240 0 1 {name=l106 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=MUP l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 350 0 1 {name=l107 lab=VLOOP}
+C {lab_pin.sym} 1220 350 0 1 {name=l107 lab=VLOOPC}
 C {lab_pin.sym} 1180 380 0 0 {name=l108 lab=UP}
 C {lab_pin.sym} 1220 410 0 1 {name=l109 lab=CPN}
 C {lab_pin.sym} 1220 380 0 1 {name=l110 lab=VSS}
@@ -198,74 +211,124 @@ C {lab_pin.sym} 1380 380 0 0 {name=l112 lab=UPN}
 C {lab_pin.sym} 1420 410 0 1 {name=l113 lab=CPN}
 C {lab_pin.sym} 1420 380 0 1 {name=l114 lab=VSS}
 T {steering keeps CPN high, so the open switch sees negative VGS} 1440 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MCN l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MCN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 1 {name=l115 lab=CPN}
 C {lab_pin.sym} 1180 520 0 0 {name=l116 lab=VBN}
 C {lab_pin.sym} 1220 550 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 1220 520 0 1 {name=l118 lab=VSS}
-T {2.5 nA sink for late errors} 1240 570 0 0 0.2 0.2 {}
+T {1.5 nA sink for late errors} 1240 570 0 0 0.2 0.2 {}
 T {phase detector: replica A from the LK fall, B from A's trip, B against the next fall} 0 660 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 760 0 0 {name=XI1 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 60 760 0 0 {name=l119 lab=LK}
-C {lab_pin.sym} 140 760 0 1 {name=l120 lab=LKN}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 860 0 0 {name=XI4 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 60 860 0 0 {name=l121 lab=RUN}
-C {lab_pin.sym} 140 860 0 1 {name=l122 lab=RUNN}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 780 0 0 {name=XPH VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 310 760 0 0 {name=l123 lab=LKN}
-C {lab_pin.sym} 310 780 0 0 {name=l124 lab=PHN}
-C {lab_pin.sym} 310 800 0 0 {name=l125 lab=RUN}
-C {lab_pin.sym} 490 760 0 1 {name=l126 lab=PH}
-C {lab_pin.sym} 490 780 0 1 {name=l127 lab=PHN}
-T {PH toggles at each LK fall: one lock period measures, the next clears} 300 700 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 700 780 0 0 {name=XN1 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 640 760 0 0 {name=l128 lab=PHN}
-C {lab_pin.sym} 640 800 0 0 {name=l129 lab=LK}
-C {lab_pin.sym} 760 780 0 1 {name=l130 lab=CLRN}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1000 780 0 0 {name=XA0 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 940 760 0 0 {name=l131 lab=CLRN}
-C {lab_pin.sym} 940 800 0 0 {name=l132 lab=RUN}
-C {lab_pin.sym} 1060 780 0 1 {name=l133 lab=DRST}
-T {clears both trip flags in the high half of the idle period} 640 720 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1000 0 0 {name=XAD VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 310 980 0 0 {name=l134 lab=TRA}
-C {lab_pin.sym} 310 1000 0 0 {name=l135 lab=VDDA}
-C {lab_pin.sym} 310 1020 0 0 {name=l136 lab=DRST}
-C {lab_pin.sym} 490 980 0 1 {name=l137 lab=AD}
-C {lab_pin.sym} 490 1000 0 1 {name=l138 lab=ADN}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1200 0 0 {name=XBD VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 310 1180 0 0 {name=l139 lab=TRB}
-C {lab_pin.sym} 310 1200 0 0 {name=l140 lab=VDDA}
-C {lab_pin.sym} 310 1220 0 0 {name=l141 lab=DRST}
-C {lab_pin.sym} 490 1180 0 1 {name=l142 lab=BD}
-C {lab_pin.sym} 490 1200 0 1 {name=l143 lab=BDN}
-T {trip flags, clocked by the replica trips} 300 1260 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 700 1000 0 0 {name=XA1 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 640 980 0 0 {name=l144 lab=PH}
-C {lab_pin.sym} 640 1020 0 0 {name=l145 lab=ADN}
-C {lab_pin.sym} 760 1000 0 1 {name=l146 lab=RUNA}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 700 1200 0 0 {name=XA2 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 640 1180 0 0 {name=l147 lab=AD}
-C {lab_pin.sym} 640 1220 0 0 {name=l148 lab=BDN}
-C {lab_pin.sym} 760 1200 0 1 {name=l149 lab=RUNB}
-C {sg13g2_stdcells/sg13g2_and4_1.sym} 1000 1100 0 0 {name=XA3 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 940 1040 0 0 {name=l150 lab=PHN}
-C {lab_pin.sym} 940 1080 0 0 {name=l151 lab=LKN}
-C {lab_pin.sym} 940 1120 0 0 {name=l152 lab=BDN}
-C {lab_pin.sym} 940 1160 0 0 {name=l153 lab=RUN}
-C {lab_pin.sym} 1060 1100 0 1 {name=l154 lab=UP}
-T {late: from the LK fall until B trips, full scale if it never does} 900 1200 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 1100 0 0 {name=XI2 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1260 1100 0 0 {name=l155 lab=UP}
-C {lab_pin.sym} 1340 1100 0 1 {name=l156 lab=UPN}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1000 1350 0 0 {name=XA4 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 940 1330 0 0 {name=l157 lab=PH}
-C {lab_pin.sym} 940 1370 0 0 {name=l158 lab=BD}
-C {lab_pin.sym} 1060 1350 0 1 {name=l159 lab=DN}
-T {early: from B's trip until the LK fall} 900 1410 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 1350 0 0 {name=XI3 VDD=VDDA VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1260 1350 0 0 {name=l160 lab=DN}
-C {lab_pin.sym} 1340 1350 0 1 {name=l161 lab=DNN}
+C {tob_inv.sym} 100 760 0 0 {name=XI1}
+C {lab_pin.sym} 60 760 0 0 {name=l_XI1_0 lab=LK}
+C {lab_pin.sym} 60 780 0 0 {name=l_XI1_1 lab=VDDA}
+C {lab_pin.sym} 60 800 0 0 {name=l_XI1_2 lab=VSS}
+C {lab_pin.sym} 140 760 0 1 {name=l_XI1_3 lab=LKN}
+C {tob_inv.sym} 300 760 0 0 {name=XI1B}
+C {lab_pin.sym} 260 760 0 0 {name=l_XI1B_0 lab=LKN}
+C {lab_pin.sym} 260 780 0 0 {name=l_XI1B_1 lab=VDDA}
+C {lab_pin.sym} 260 800 0 0 {name=l_XI1B_2 lab=VSS}
+C {lab_pin.sym} 340 760 0 1 {name=l_XI1B_3 lab=LKP}
+T {sharp clock phases for the toggle flop} 100 720 0 0 0.2 0.2 {}
+C {tob_inv.sym} 500 760 0 0 {name=XI4}
+C {lab_pin.sym} 460 760 0 0 {name=l_XI4_0 lab=RUN}
+C {lab_pin.sym} 460 780 0 0 {name=l_XI4_1 lab=VDDA}
+C {lab_pin.sym} 460 800 0 0 {name=l_XI4_2 lab=VSS}
+C {lab_pin.sym} 540 760 0 1 {name=l_XI4_3 lab=RUNN}
+C {tob_tff.sym} 100 900 0 0 {name=XPH}
+C {lab_pin.sym} 60 900 0 0 {name=l_XPH_0 lab=LKN}
+C {lab_pin.sym} 60 920 0 0 {name=l_XPH_1 lab=LKP}
+C {lab_pin.sym} 60 940 0 0 {name=l_XPH_2 lab=RUNN}
+C {lab_pin.sym} 60 960 0 0 {name=l_XPH_3 lab=VDDA}
+C {lab_pin.sym} 60 980 0 0 {name=l_XPH_4 lab=VSS}
+C {lab_pin.sym} 140 900 0 1 {name=l_XPH_5 lab=PH}
+C {lab_pin.sym} 140 920 0 1 {name=l_XPH_6 lab=PHN}
+T {PH toggles at each LK fall: one lock period measures, the next clears} 100 1010 0 0 0.2 0.2 {}
+C {tob_nand2.sym} 400 900 0 0 {name=XC1}
+C {lab_pin.sym} 360 900 0 0 {name=l_XC1_0 lab=PHN}
+C {lab_pin.sym} 360 920 0 0 {name=l_XC1_1 lab=LKP}
+C {lab_pin.sym} 360 940 0 0 {name=l_XC1_2 lab=VDDA}
+C {lab_pin.sym} 360 960 0 0 {name=l_XC1_3 lab=VSS}
+C {lab_pin.sym} 440 900 0 1 {name=l_XC1_4 lab=CLA}
+C {tob_nand2.sym} 600 900 0 0 {name=XC2}
+C {lab_pin.sym} 560 900 0 0 {name=l_XC2_0 lab=CLA}
+C {lab_pin.sym} 560 920 0 0 {name=l_XC2_1 lab=RUN}
+C {lab_pin.sym} 560 940 0 0 {name=l_XC2_2 lab=VDDA}
+C {lab_pin.sym} 560 960 0 0 {name=l_XC2_3 lab=VSS}
+C {lab_pin.sym} 640 900 0 1 {name=l_XC2_4 lab=CLRF}
+T {clears both trip flags in the high half of the idle period} 400 1010 0 0 0.2 0.2 {}
+C {tob_nor2.sym} 100 1100 0 0 {name=XA1}
+C {lab_pin.sym} 60 1100 0 0 {name=l_XA1_0 lab=CLRF}
+C {lab_pin.sym} 60 1120 0 0 {name=l_XA1_1 lab=ADN}
+C {lab_pin.sym} 60 1140 0 0 {name=l_XA1_2 lab=VDDA}
+C {lab_pin.sym} 60 1160 0 0 {name=l_XA1_3 lab=VSS}
+C {lab_pin.sym} 140 1100 0 1 {name=l_XA1_4 lab=AD}
+C {tob_nor2.sym} 300 1100 0 0 {name=XA2}
+C {lab_pin.sym} 260 1100 0 0 {name=l_XA2_0 lab=TRA}
+C {lab_pin.sym} 260 1120 0 0 {name=l_XA2_1 lab=AD}
+C {lab_pin.sym} 260 1140 0 0 {name=l_XA2_2 lab=VDDA}
+C {lab_pin.sym} 260 1160 0 0 {name=l_XA2_3 lab=VSS}
+C {lab_pin.sym} 340 1100 0 1 {name=l_XA2_4 lab=ADN}
+C {tob_nor2.sym} 100 1250 0 0 {name=XB1}
+C {lab_pin.sym} 60 1250 0 0 {name=l_XB1_0 lab=CLRF}
+C {lab_pin.sym} 60 1270 0 0 {name=l_XB1_1 lab=BDN}
+C {lab_pin.sym} 60 1290 0 0 {name=l_XB1_2 lab=VDDA}
+C {lab_pin.sym} 60 1310 0 0 {name=l_XB1_3 lab=VSS}
+C {lab_pin.sym} 140 1250 0 1 {name=l_XB1_4 lab=BD}
+C {tob_nor2.sym} 300 1250 0 0 {name=XB2}
+C {lab_pin.sym} 260 1250 0 0 {name=l_XB2_0 lab=TRB}
+C {lab_pin.sym} 260 1270 0 0 {name=l_XB2_1 lab=BD}
+C {lab_pin.sym} 260 1290 0 0 {name=l_XB2_2 lab=VDDA}
+C {lab_pin.sym} 260 1310 0 0 {name=l_XB2_3 lab=VSS}
+C {lab_pin.sym} 340 1250 0 1 {name=l_XB2_4 lab=BDN}
+T {trip flags, set by the replica trips} 100 1360 0 0 0.2 0.2 {}
+C {tob_nand2.sym} 600 1100 0 0 {name=XR1}
+C {lab_pin.sym} 560 1100 0 0 {name=l_XR1_0 lab=PH}
+C {lab_pin.sym} 560 1120 0 0 {name=l_XR1_1 lab=ADN}
+C {lab_pin.sym} 560 1140 0 0 {name=l_XR1_2 lab=VDDA}
+C {lab_pin.sym} 560 1160 0 0 {name=l_XR1_3 lab=VSS}
+C {lab_pin.sym} 640 1100 0 1 {name=l_XR1_4 lab=RUNAN}
+C {tob_inv.sym} 800 1100 0 0 {name=XR2}
+C {lab_pin.sym} 760 1100 0 0 {name=l_XR2_0 lab=RUNAN}
+C {lab_pin.sym} 760 1120 0 0 {name=l_XR2_1 lab=VDDA}
+C {lab_pin.sym} 760 1140 0 0 {name=l_XR2_2 lab=VSS}
+C {lab_pin.sym} 840 1100 0 1 {name=l_XR2_3 lab=RUNA}
+C {tob_nand2.sym} 600 1250 0 0 {name=XR3}
+C {lab_pin.sym} 560 1250 0 0 {name=l_XR3_0 lab=AD}
+C {lab_pin.sym} 560 1270 0 0 {name=l_XR3_1 lab=BDN}
+C {lab_pin.sym} 560 1290 0 0 {name=l_XR3_2 lab=VDDA}
+C {lab_pin.sym} 560 1310 0 0 {name=l_XR3_3 lab=VSS}
+C {lab_pin.sym} 640 1250 0 1 {name=l_XR3_4 lab=RUNBN}
+C {tob_inv.sym} 800 1250 0 0 {name=XR4}
+C {lab_pin.sym} 760 1250 0 0 {name=l_XR4_0 lab=RUNBN}
+C {lab_pin.sym} 760 1270 0 0 {name=l_XR4_1 lab=VDDA}
+C {lab_pin.sym} 760 1290 0 0 {name=l_XR4_2 lab=VSS}
+C {lab_pin.sym} 840 1250 0 1 {name=l_XR4_3 lab=RUNB}
+C {tob_nor4.sym} 1100 1100 0 0 {name=XU1}
+C {lab_pin.sym} 1060 1100 0 0 {name=l_XU1_0 lab=PH}
+C {lab_pin.sym} 1060 1120 0 0 {name=l_XU1_1 lab=LKP}
+C {lab_pin.sym} 1060 1140 0 0 {name=l_XU1_2 lab=BD}
+C {lab_pin.sym} 1060 1160 0 0 {name=l_XU1_3 lab=RUNN}
+C {lab_pin.sym} 1060 1180 0 0 {name=l_XU1_4 lab=VDDA}
+C {lab_pin.sym} 1060 1200 0 0 {name=l_XU1_5 lab=VSS}
+C {lab_pin.sym} 1140 1100 0 1 {name=l_XU1_6 lab=UP}
+C {tob_inv.sym} 1300 1100 0 0 {name=XU2}
+C {lab_pin.sym} 1260 1100 0 0 {name=l_XU2_0 lab=UP}
+C {lab_pin.sym} 1260 1120 0 0 {name=l_XU2_1 lab=VDDA}
+C {lab_pin.sym} 1260 1140 0 0 {name=l_XU2_2 lab=VSS}
+C {lab_pin.sym} 1340 1100 0 1 {name=l_XU2_3 lab=UPN}
+T {late: from the LK fall until B trips, full scale if it never does} 1100 1240 0 0 0.2 0.2 {}
+C {tob_nand2.sym} 1100 1350 0 0 {name=XD1}
+C {lab_pin.sym} 1060 1350 0 0 {name=l_XD1_0 lab=PH}
+C {lab_pin.sym} 1060 1370 0 0 {name=l_XD1_1 lab=BD}
+C {lab_pin.sym} 1060 1390 0 0 {name=l_XD1_2 lab=VDDA}
+C {lab_pin.sym} 1060 1410 0 0 {name=l_XD1_3 lab=VSS}
+C {lab_pin.sym} 1140 1350 0 1 {name=l_XD1_4 lab=DNN}
+C {tob_inv.sym} 1300 1350 0 0 {name=XD2}
+C {lab_pin.sym} 1260 1350 0 0 {name=l_XD2_0 lab=DNN}
+C {lab_pin.sym} 1260 1370 0 0 {name=l_XD2_1 lab=VDDA}
+C {lab_pin.sym} 1260 1390 0 0 {name=l_XD2_2 lab=VSS}
+C {lab_pin.sym} 1340 1350 0 1 {name=l_XD2_3 lab=DN}
+T {early: from B's trip until the LK fall} 1100 1460 0 0 0.2 0.2 {}
 T {estimated wire loads} 1700 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1700 70 0 1 {name=l162 lab=VLOOP}

@@ -71,6 +71,40 @@ def fit_tone(periods, frequency, settle=0.0):
                    float(math.degrees(math.atan2(cosine, sine))), count, lock, window)
 
 
+def fit_tones(periods, frequencies, settle=0.0):
+    """Joint least-squares fit of a mean and one sine per tone, for tones applied together.
+
+    The window is the last whole number of periods of the lowest tone after
+    settle. Returns one ToneFit per frequency, sharing the window and the lock
+    check on the joint residual.
+    """
+    if len(frequencies) < 2 or len(set(frequencies)) != len(frequencies):
+        raise MeasureError("a joint fit wants two or more different tone frequencies")
+    lowest = min(frequencies)
+    single = fit_tone(periods, lowest, settle)
+    window = single.window
+    columns = [np.ones_like(window.mid)]
+    for frequency in frequencies:
+        angle = 2 * math.pi * frequency * window.mid
+        columns += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(columns)
+    if len(window) < basis.shape[1] + 2:
+        raise MeasureError(f"{len(window)} lock periods cannot carry {len(frequencies)} tones")
+    coefficients, *_ = np.linalg.lstsq(basis, window.duty, rcond=None)
+    residual = window.duty - basis @ coefficients
+    lock = check_lock(window, spread=residual)
+    fits = []
+    for index, frequency in enumerate(frequencies):
+        sine, cosine = coefficients[1 + 2 * index], coefficients[2 + 2 * index]
+        count = math.floor((window.stop[-1] - window.start[0]) * frequency + 1e-6)
+        if not lock:
+            fits.append(ToneFit(None, None, None, count, lock, window))
+        else:
+            fits.append(ToneFit(float(math.hypot(sine, cosine)), float(coefficients[0]),
+                                float(math.degrees(math.atan2(cosine, sine))), count, lock, window))
+    return fits
+
+
 def selectivity_db(first, second):
     if not second > 0:
         raise MeasureError("second tone shows no modulation, selectivity is undefined")
@@ -102,6 +136,26 @@ def measure_file(path, frequency, settle, vdd, names):
 def measure(arguments):
     vdd = cli.supply(arguments.vdd)
     names = cli.columns(arguments.column)
+
+    if arguments.joint:
+        path, first_text, second_text = arguments.joint
+        try:
+            frequencies = [float(first_text), float(second_text)]
+        except ValueError:
+            raise MeasureError("--joint wants FILE F1 F2 with frequencies in Hz") from None
+        table = read_table(path, [names[role] for role in ("lock", "q1", "q2", "out")])
+        periods = per_period_duty(table, vdd, names["lock"], names["q1"], names["q2"], names["out"])
+        fits = fit_tones(periods, frequencies, arguments.settle)
+        window = fits[0].window
+        notes = [f"{path}: tones {frequencies[0]:g} and {frequencies[1]:g} Hz fitted together over "
+                 f"{len(window)} lock periods from {window.start[0] * 1e6:.3f} to {window.stop[-1] * 1e6:.3f} us"]
+        figures = [("locked", bool(fits[0].lock))]
+        if fits[0].lock:
+            figures += [(figure_name(frequency), fit.amplitude_pts) for frequency, fit in zip(frequencies, fits)]
+            figures.append(("selectivity_db", selectivity_db(fits[0].amplitude_pts, fits[1].amplitude_pts)))
+        else:
+            notes.append(f"{path}: not locked: {fits[0].lock.reason}")
+        return figures, notes
 
     if arguments.pair:
         if arguments.freq is not None or arguments.file or arguments.name:
@@ -140,6 +194,8 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, help="tone frequency in Hz")
     parser.add_argument("--pair", nargs=4, metavar=("FILE1", "F1", "FILE2", "F2"),
                         help="two files and their tone frequencies; adds selectivity_db")
+    parser.add_argument("--joint", nargs=3, metavar=("FILE", "F1", "F2"),
+                        help="one file with two tones applied together; adds selectivity_db")
     parser.add_argument("--settle", type=float, default=0.0,
                         help="settling time in seconds left out of the fit")
     parser.add_argument("--name", help="figure name (default mod_F_pts)")

@@ -332,8 +332,9 @@ def test_extra_edge_before_window(tmp_path):
 
 
 @pytest.mark.parametrize("where", ["first", "last"])
-@pytest.mark.parametrize("step, locked", [(1.2, False), (-1.2, False), (0.9, True)])
+@pytest.mark.parametrize("step, locked", [(2.4, False), (-2.4, False), (1.8, True)])
 def test_duty_spread(tmp_path, where, step, locked):
+    # one period off by step moves one two-period mean by step / 2
     count = 20
     lags = lags_for(40.0, count)
     lags[count - 16 if where == "first" else count - 1] += step / 200
@@ -344,6 +345,27 @@ def test_duty_spread(tmp_path, where, step, locked):
         assert result.duty_pct == pytest.approx(40.0 + step / 16, abs=0.01)
     else:
         assert "duty spread 1.2 points" in result.lock.reason
+
+
+@pytest.mark.parametrize("first", [0.75, -0.75])
+def test_alternating_duty_is_locked(tmp_path, first):
+    count = 20
+    lags = [(40.0 + (first if k % 2 == 0 else -first)) / 200 for k in range(count)]
+    signals, stop = channel(lags)
+    result = static_duty(periods_of(write_wrdata(tmp_path / "alt.txt", signals, stop)))
+    assert result.lock
+    assert result.duty_pct == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_drifting_duty_is_not_locked(tmp_path, slope):
+    # 0.1 point a period over 16 periods: two-period means span 1.4 points
+    count = 20
+    lags = [(40.0 + slope * k) / 200 for k in range(count)]
+    signals, stop = channel(lags)
+    result = static_duty(periods_of(write_wrdata(tmp_path / "drift.txt", signals, stop)))
+    assert not result.lock
+    assert "duty spread 1.4 points" in result.lock.reason
 
 
 def test_check_lock_spread_is_exclusive(tmp_path):
@@ -683,3 +705,46 @@ def test_enable_falls_before_settle_period_ends(tmp_path):
 def test_wake_missing_column(tmp_path):
     path = steady_file(tmp_path / "wave.txt", 40.0)
     assert_fails(run("wake", path))
+
+
+# ------------------------------------------------------------------------------
+# Two tones applied together
+# ------------------------------------------------------------------------------
+
+def two_tone_file(path, first, second, count):
+    middle = FIRST + (np.arange(count) + 0.5) * PERIOD
+    duty = (45.0 + first[1] * np.sin(2 * math.pi * first[0] * middle + 0.3)
+            + second[1] * np.sin(2 * math.pi * second[0] * middle - 1.1))
+    signals, stop = channel(list(duty / 200))
+    return write_wrdata(path, signals, stop)
+
+
+@pytest.mark.parametrize("order", ["high first", "low first"])
+def test_joint_fit_separates_tones(tmp_path, order):
+    from measure.tone import fit_tones
+    path = two_tone_file(tmp_path / "two.txt", (2500.0, 3.7), (625.0, 1.5), count=120)
+    frequencies = [2500.0, 625.0] if order == "high first" else [625.0, 2500.0]
+    fits = fit_tones(periods_of(path), frequencies, settle=100e-6)
+    found = {frequency: fit.amplitude_pts for frequency, fit in zip(frequencies, fits)}
+    assert all(fit.lock for fit in fits)
+    assert found[2500.0] == pytest.approx(3.7, rel=0.02)
+    assert found[625.0] == pytest.approx(1.5, rel=0.03)
+
+    command = run("tone", "--joint", path, frequencies[0], frequencies[1], "--settle", 100e-6)
+    values = dict(figures(command))
+    expected = 20 * math.log10(found[frequencies[0]] / found[frequencies[1]])
+    assert values["selectivity_db"] == pytest.approx(expected, abs=0.01)
+    assert (values["selectivity_db"] > 0) == (order == "high first")
+
+
+def test_single_tone_fit_of_two_tones_fails_lock(tmp_path):
+    # the other tone left in the residual must trip the spread check
+    path = two_tone_file(tmp_path / "two.txt", (2500.0, 3.7), (625.0, 1.5), count=120)
+    assert not fit_tone(periods_of(path), 2500.0, settle=100e-6).lock
+
+
+def test_joint_fit_needs_the_low_tone_period(tmp_path):
+    from measure.tone import fit_tones
+    path = two_tone_file(tmp_path / "two.txt", (2500.0, 3.7), (625.0, 1.5), count=40)
+    with pytest.raises(MeasureError, match="shorter than one tone period"):
+        fit_tones(periods_of(path), [2500.0, 625.0])

@@ -1,0 +1,29 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -20 40 -20 {}
+L 4 40 -20 40 140 {}
+L 4 40 140 -40 140 {}
+L 4 -40 140 -40 -20 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=A dir=in}
+T {A} -35 -5 0 0 0.12 0.12 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=B dir=in}
+T {B} -35 15 0 0 0.12 0.12 {}
+B 5 -42.5 37.5 -37.5 42.5 {name=C dir=in}
+T {C} -35 35 0 0 0.12 0.12 {}
+B 5 -42.5 57.5 -37.5 62.5 {name=D dir=in}
+T {D} -35 55 0 0 0.12 0.12 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=VDDA dir=inout}
+T {VDDA} -35 75 0 0 0.12 0.12 {}
+B 5 -42.5 97.5 -37.5 102.5 {name=VSS dir=inout}
+T {VSS} -35 95 0 0 0.12 0.12 {}
+B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
+T {Y} 35 -5 0 1 0.12 0.12 {}
+T {@symname} -40 -40 0 0 0.15 0.15 {}
+T {@name} -40 145 0 0 0.15 0.15 {}
