@@ -75,24 +75,10 @@ class Lock:
         return self.locked
 
 
-def pair_means(duty):
-    """Means of each two consecutive periods' duty (the values alone if fewer than two).
-
-    The centring loop's phase detector acts on every second lock period, so a
-    locked channel may alternate by a fraction of a point from one period to
-    the next; the mean of any two neighbours does not carry that alternation.
-    """
-    duty = np.asarray(duty, dtype=float)
-    if duty.size < 2:
-        return duty
-    return (duty[:-1] + duty[1:]) / 2
-
-
 def check_lock(periods, spread=None, limit=SPREAD_LIMIT_PTS):
     """One rising edge of Q1 and of Q2 in every period, and a spread below limit.
 
-    spread is the two-period means of the duty by default; the tone fit passes
-    its residual.
+    spread is the per-period duty by default; the tone fit passes its residual.
     """
     if len(periods) == 0:
         raise MeasureError("no whole lock period to check")
@@ -106,7 +92,7 @@ def check_lock(periods, spread=None, limit=SPREAD_LIMIT_PTS):
                           f"at {periods.start[first] * 1e6:.3f} us "
                           f"({wrong.size} of {len(periods)} periods wrong)")
 
-    values = pair_means(periods.duty) if spread is None else np.asarray(spread)
+    values = periods.duty if spread is None else np.asarray(spread)
     width = float(np.ptp(values))
     if not width < limit:
         what = "duty spread" if spread is None else "duty spread about the fit"

@@ -332,9 +332,8 @@ def test_extra_edge_before_window(tmp_path):
 
 
 @pytest.mark.parametrize("where", ["first", "last"])
-@pytest.mark.parametrize("step, locked", [(2.4, False), (-2.4, False), (1.8, True)])
+@pytest.mark.parametrize("step, locked", [(1.2, False), (-1.2, False), (0.9, True)])
 def test_duty_spread(tmp_path, where, step, locked):
-    # one period off by step moves one two-period mean by step / 2
     count = 20
     lags = lags_for(40.0, count)
     lags[count - 16 if where == "first" else count - 1] += step / 200
@@ -348,24 +347,25 @@ def test_duty_spread(tmp_path, where, step, locked):
 
 
 @pytest.mark.parametrize("first", [0.75, -0.75])
-def test_alternating_duty_is_locked(tmp_path, first):
+def test_alternating_duty_is_not_locked(tmp_path, first):
+    # a two-period alternation of +-0.75 points spans 1.5 points from period to period
     count = 20
     lags = [(40.0 + (first if k % 2 == 0 else -first)) / 200 for k in range(count)]
     signals, stop = channel(lags)
     result = static_duty(periods_of(write_wrdata(tmp_path / "alt.txt", signals, stop)))
-    assert result.lock
-    assert result.duty_pct == pytest.approx(40.0, abs=0.01)
+    assert not result.lock
+    assert "duty spread 1.5 points" in result.lock.reason
 
 
 @pytest.mark.parametrize("slope", [0.1, -0.1])
 def test_drifting_duty_is_not_locked(tmp_path, slope):
-    # 0.1 point a period over 16 periods: two-period means span 1.4 points
+    # 0.1 point a period over 16 periods spans 1.5 points
     count = 20
     lags = [(40.0 + slope * k) / 200 for k in range(count)]
     signals, stop = channel(lags)
     result = static_duty(periods_of(write_wrdata(tmp_path / "drift.txt", signals, stop)))
     assert not result.lock
-    assert "duty spread 1.4 points" in result.lock.reason
+    assert "duty spread 1.5 points" in result.lock.reason
 
 
 def test_check_lock_spread_is_exclusive(tmp_path):
