@@ -3,15 +3,31 @@
 # ==============================================================================
 
 PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD    := build
+VENV     := $(BUILD)/venv
+PYTHON   ?= $(CURDIR)/$(VENV)/bin/python3
+# The benches' post scripts call python3, which must be the venv's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := bias aon gm ilo_a2p ilo_bp xorpd
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl rtl-sim test signoff clean
+.PHONY: all venv netlists rtl rtl-sim test signoff clean
 
-all: netlists rtl
+all: venv netlists rtl
+
+# ------------------------------------------------------------------------------
+# Python packages, in a venv of the system interpreter (pyenv shims need HOME)
+# ------------------------------------------------------------------------------
+
+SYSTEM_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -46,7 +62,7 @@ $(BUILD)/rtl/wake_sequencer.json: $(RTL) $(SYNTH)
 	@rm -f $@
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -c $(SYNTH)
 
-$(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.json $(TO_SPICE)
+$(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.json $(TO_SPICE) $(VENV)/.installed
 	$(PYTHON) $(TO_SPICE) $< $@ --top wake_sequencer --ports clk,rst_n,lock_en,ready
 
 rtl-sim: $(RTL) rtl/wake_sequencer_smoke.sv
@@ -58,7 +74,7 @@ rtl-sim: $(RTL) rtl/wake_sequencer_smoke.sv
 # Tests
 # ------------------------------------------------------------------------------
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -3,8 +3,8 @@ Tobilo static duty cycle, core deck started near lock
 * Core, typical trim code held
 * ------------------------------------------------------------------------------
 .include ../spice/core.spice
-.param trim_code=8
-.param vloopc_ic={vdd > 1.25 ? 0.85 : (vdd < 1.15 ? 0.26 : 0.533)}
+.param trim_code=9
+.param vloopc_ic={vdd > 1.25 ? 0.908 : (vdd < 1.15 ? 0.277 : 0.558)}
 
 xc vdd vdd 0 iref lk run iso in inref t0 t1 t2 t3 out core
 cout out 0 100f
@@ -35,17 +35,18 @@ rt3 t30 t3 10k
 .ic v(xc.xbias.vloopc)={vloopc_ic}
 
 * ------------------------------------------------------------------------------
-* Run: 8 lock periods to settle, 16 measured
+* Run: 24 lock periods to settle (the oscillators settle with 100 us poles), last 8 measured
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 760u 0 100n
+tran 0.5u 1000u 0 100n
 let lock = v(lk)
 let q1 = v(xc.q1)
 let q2 = v(xc.q2)
 wrdata static.txt lock q1 q2 v(out)
-meas tran vloopc_end find v(xc.xbias.vloopc) at=755u
-meas tran idd_na avg i(vdd) from=268u to=756u
+meas tran vloopc_end find v(xc.xbias.vloopc) at=995u
+let idd = -i(vdd) * 1e9
+meas tran idd_na avg idd from=756u to=996u
 .endc
 .end

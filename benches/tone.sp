@@ -3,7 +3,7 @@ Tobilo tone response, whole macro, 2.5 kHz and 625 Hz applied together
 * Macro, typical trim code held
 * ------------------------------------------------------------------------------
 .include ../spice/tobilo.spice
-.param trim_code=8
+.param trim_code=9
 .param amp=20m
 
 xdut vdd 0 iref en lock in inref t0 t1 t2 t3 out ready tobilo
@@ -33,12 +33,12 @@ vt3 t30 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3 t30 t3 10k
 
 * ------------------------------------------------------------------------------
-* Run: wake-up and settling, then one 625 Hz period (four at 2.5 kHz)
+* Run: wake-up and 1.2 ms of settling, then one 625 Hz period (four at 2.5 kHz)
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 2.25m 0 100n
+tran 0.5u 2.85m 0 100n
 let q1 = v(xdut.xcore.q1)
 let q2 = v(xdut.xcore.q2)
 wrdata tone.txt v(lock) q1 q2 v(out)

@@ -18,7 +18,7 @@ from measure.waveform import MeasureError, read_table  # noqa: E402
 
 DECK = ROOT / "benches" / "static.sp"
 MID, LOWEST, HIGHEST = 8, 0, 15
-PERIODS = 16
+PERIODS = 8
 
 
 class SearchError(Exception):

@@ -56,24 +56,30 @@ C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=VCASP}
 C {lab_pin.sym} -20 -40 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPD l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l21 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPD l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l21 lab=PDS}
 C {lab_pin.sym} -20 100 0 0 {name=l22 lab=VLOOP}
 C {lab_pin.sym} 20 130 0 1 {name=l23 lab=VPD}
 C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VDDA}
-T {preset unit on VLOOP, closed round the follower while RUN is low} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MP0 l=10u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preset, two units on VLOOP closed round the follower while RUN is low: 8.8 nA, 4.4 mV/us, crossover below the follower's pole} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 100 0 0 {name=MPDS l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 70 0 1 {name=l310 lab=VDDA}
+C {lab_pin.sym} -320 100 0 0 {name=l311 lab=RUN}
+C {lab_pin.sym} -280 130 0 1 {name=l312 lab=PDS}
+C {lab_pin.sym} -280 100 0 1 {name=l313 lab=VDDA}
+T {preset off while RUN is high} -260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MP0 l=10u w=0.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VPD}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=VSS}
-T {4.4 nA, the typical unit current} 40 260 0 0 0.2 0.2 {}
+T {8.8 nA, two typical unit currents} 40 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MDD l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l29 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MDD l=12u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l29 lab=VLOOP}
 C {lab_pin.sym} -20 360 0 0 {name=l30 lab=VD}
 C {lab_pin.sym} 20 390 0 1 {name=l31 lab=VD}
-C {lab_pin.sym} 20 360 0 1 {name=l32 lab=VDDA}
-T {dummy node near VLOOP for the idle pump currents} 40 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 360 0 1 {name=l32 lab=VLOOP}
+T {dummy node VD, one follower drop below VLOOP, so at VLOOPC within mV: 1/3 of MF's w/l at 1/3 of its current} 40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MD0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l33 lab=VD}
 C {lab_pin.sym} -20 480 0 0 {name=l34 lab=VBN}
@@ -98,10 +104,13 @@ C {lab_pin.sym} 580 -280 0 0 {name=l46 lab=VLOOP}
 C {lab_pin.sym} 620 -250 0 1 {name=l47 lab=IREP}
 C {lab_pin.sym} 620 -280 0 1 {name=l48 lab=VDDA}
 T {replica, equal to ILO2 at mid code, 3.2 units} 640 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CLP model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CLPA model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 1 {name=l49 lab=VLOOPC}
 C {lab_pin.sym} 800 -250 0 1 {name=l50 lab=VDDA}
-T {loop capacitor 2 pF to VDDA} 820 -230 0 0 0.2 0.2 {}
+T {loop capacitor 2 pF, half to each rail: at header turn-on VLOOPC starts at VDDA/2, near lock, not at VDDA} 720 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 -280 0 0 {name=CLPB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 -310 0 1 {name=l320 lab=VLOOPC}
+C {lab_pin.sym} 880 -250 0 1 {name=l321 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MFB l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l184 lab=VDDA}
 C {lab_pin.sym} 980 -400 0 0 {name=l185 lab=IREF}
@@ -126,12 +135,23 @@ C {lab_pin.sym} 580 40 0 0 {name=l193 lab=RUNN}
 C {lab_pin.sym} 620 70 0 1 {name=l194 lab=VPD}
 C {lab_pin.sym} 620 40 0 1 {name=l195 lab=VSS}
 T {stacked minimum-length NMOS, the kit's least leaky at fast} 640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=MTP l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -110 0 1 {name=l55 lab=VPD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=MTPA l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -110 0 1 {name=l55 lab=TGM}
 C {lab_pin.sym} 780 -80 0 0 {name=l56 lab=RUN}
 C {lab_pin.sym} 820 -50 0 1 {name=l57 lab=VLOOPC}
 C {lab_pin.sym} 820 -80 0 1 {name=l58 lab=VDDA}
-T {transmission gate, open once RUN is high} 640 -20 0 0 0.2 0.2 {}
+T {transmission gate in two halves, open once RUN is high} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 40 0 0 {name=MTPB l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 10 0 1 {name=l300 lab=VPD}
+C {lab_pin.sym} 780 40 0 0 {name=l301 lab=RUN}
+C {lab_pin.sym} 820 70 0 1 {name=l302 lab=TGM}
+C {lab_pin.sym} 820 40 0 1 {name=l303 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -80 0 0 {name=MTD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -110 0 1 {name=l304 lab=TGM}
+C {lab_pin.sym} 980 -80 0 0 {name=l305 lab=RUN}
+C {lab_pin.sym} 1020 -50 0 1 {name=l306 lab=VD}
+C {lab_pin.sym} 1020 -80 0 1 {name=l307 lab=VSS}
+T {T-switch: TGM held at VD while RUN is high, so the open halves facing VLOOPC see millivolts} 1040 -20 0 0 0.2 0.2 {}
 T {trim on ILO2 after the loop, a low TRIM bit adds its step} 1200 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MT0A l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -590 0 1 {name=l59 lab=VDDA}

@@ -34,7 +34,7 @@ C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=VCASP}
 C {lab_pin.sym} -280 -20 0 1 {name=l7 lab=IREPL}
 C {lab_pin.sym} -280 -50 0 1 {name=l8 lab=VDDA}
 T {replica charge, same device} -260 -100 0 0 0.2 0.2 {}
-T {comparator source reference, shared with the replica} -300 50 0 0 0.25 0.25 {}
+T {comparator source reference of ILO2} -300 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 150 0 0 {name=MV1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 120 0 1 {name=l9 lab=VDDA}
 C {lab_pin.sym} -320 150 0 0 {name=l10 lab=VBP}
@@ -51,6 +51,24 @@ C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CV model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} -100 270 0 1 {name=l17 lab=VS}
 C {lab_pin.sym} -100 330 0 1 {name=l18 lab=VSS}
 T {600 fF, absorbs the trip current} -80 350 0 0 0.2 0.2 {}
+T {replica's own comparator source reference, the same devices:} -900 50 0 0 0.25 0.25 {}
+T {the replica sides trip in alternate lock periods and would move ILO2's VS with them} -900 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 150 0 0 {name=MVR1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 120 0 1 {name=l200 lab=VDDA}
+C {lab_pin.sym} -920 150 0 0 {name=l201 lab=VBP}
+C {lab_pin.sym} -880 180 0 1 {name=l202 lab=VSR}
+C {lab_pin.sym} -880 150 0 1 {name=l203 lab=VDDA}
+T {one 5 nA unit, as MV1} -860 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 300 0 0 {name=MVR2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 270 0 1 {name=l204 lab=VSR}
+C {lab_pin.sym} -920 300 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} -880 330 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} -880 300 0 1 {name=l207 lab=VSR}
+T {diode to VSS, as MV2} -860 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -700 300 0 0 {name=CVR model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -700 270 0 1 {name=l208 lab=VSR}
+C {lab_pin.sym} -700 330 0 1 {name=l209 lab=VSS}
+T {600 fF, as CV} -680 350 0 0 0.2 0.2 {}
 T {ILO2, locked to Q1} 300 -300 0 0 0.25 0.25 {}
 C {ilo_osc.sym} 300 -100 0 0 {name=XO}
 C {lab_pin.sym} 220 -240 0 0 {name=l19 lab=VDDA}
@@ -73,7 +91,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l33 lab=VDDA}
 C {lab_pin.sym} 220 250 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 220 270 0 0 {name=l35 lab=VBP}
 C {lab_pin.sym} 220 290 0 0 {name=l36 lab=VCASP}
-C {lab_pin.sym} 220 310 0 0 {name=l37 lab=VS}
+C {lab_pin.sym} 220 310 0 0 {name=l37 lab=VSR}
 C {lab_pin.sym} 220 330 0 0 {name=l38 lab=IREPL}
 C {lab_pin.sym} 220 350 0 0 {name=l39 lab=RUNAN}
 C {lab_pin.sym} 220 370 0 0 {name=l40 lab=RUNAN}
@@ -87,7 +105,7 @@ C {lab_pin.sym} 220 580 0 0 {name=l46 lab=VDDA}
 C {lab_pin.sym} 220 600 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 220 620 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 220 640 0 0 {name=l49 lab=VCASP}
-C {lab_pin.sym} 220 660 0 0 {name=l50 lab=VS}
+C {lab_pin.sym} 220 660 0 0 {name=l50 lab=VSR}
 C {lab_pin.sym} 220 680 0 0 {name=l51 lab=IREPL}
 C {lab_pin.sym} 220 700 0 0 {name=l52 lab=RUNA}
 C {lab_pin.sym} 220 720 0 0 {name=l53 lab=RUNBN}

@@ -1,0 +1,52 @@
+ILO1 out of lock at the fast corner
+===================================
+
+1. Case
+-------
+
+At the fast corner (ff, 1.32 V, 70 C) the core does not lock: the static
+bench reports "not locked" and no static duty. ILO1's rising edge moves
+later by about 30 degrees of the lock period in each period and wraps round
+every 8 to 12 periods, so ILO1 runs slower than the lock clock by more than
+its lock range. The row static_duty_corners stays pending at fast, and
+tone_response_corners with it.
+
+2. Attempts
+-----------
+
+Three attempts are recorded; all runs are core transients on the schematic.
+
+1. First bias cell, the loop capacitor preset through a one-device NMOS
+   switch: in a 1 ms core transient at fast the loop node stayed near its
+   preset level, held there by the open switch's leakage (0.17 nA at 0.4 V
+   for a 0.15u/0.13u device at this corner) against pump pulses of a few nA.
+2. Preset switch of two stacked minimum-length NMOS (sg13_lv NMOS leaks
+   least at 0.13 um at this corner) with a long PMOS: the pump now fought
+   about 0.2 nA of leakage with 1 to 3 us pulses every second period, the
+   loop node moved by about 6 mV between them, and ILO1's phase wandered
+   from 103 to 170 degrees. The static bench at fast (signoff sim, static,
+   fast, schematic) read "not locked: duty spread 35.37 points over 16
+   periods".
+3. T-switch for the preset (its middle node held at VD while RUN is high)
+   and a dummy pump node VD that follows VLOOPC one follower drop below
+   VLOOP: the pump pulses fell to 0.5 to 1.6 us and the loop node held
+   within 3 mV, yet ILO1 still slipped as in the case above.
+
+3. Cause, as far as known
+-------------------------
+
+The third attempt shows that the slip is not the loop capacitor's leakage:
+with the loop node steady, ILO1's own net charging current (its master
+minus the transconductor's sink) or its node capacitance does not follow
+the replica at this corner. The centring loop sets the unit current from
+the replica, which is an ILO2 side; ILO1 differs in C_INJ (12.4 um square
+against 9.6 um) and in the transconductor's sink. Which of these moves at
+fast has not been simulated apart yet.
+
+4. Next step
+------------
+
+Run ILO1 alone at fast and tt with the unit current that the loop sets at
+each corner, and compare its free-running frequency with the lock clock and
+the transconductor's sink with its tt share. The pending rows stay until
+then.
