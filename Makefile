@@ -128,3 +128,28 @@ $(TONE50): sweep-tone50-%: all
 	   echo; \
 	   echo "exit status $$status"; } > runs/tone50_$*.txt; \
 	 cat runs/tone50_$*.txt
+
+# ------------------------------------------------------------------------------
+# Sweeps too long for CI: one bench at one corner, recorded in runs/
+# ------------------------------------------------------------------------------
+# make sweep-static-tt, sweep-wake-slow, ...: signoff sim on benches/sweeps.toml,
+# its output and exit status written to runs/BENCH_CORNER.txt, failed or not.
+
+SWEEP_CONFIG := benches/sweeps.toml
+
+sweep-%: all
+	@mkdir -p runs $(BUILD)/jobs
+	@bench=$$(echo $* | sed 's/-[^-]*$$//'); corner=$$(echo $* | sed 's/.*-//'); \
+	 command="signoff sim $(SWEEP_CONFIG) $$bench --corner $$corner --samples 0 --out $(BUILD)/signoff/sweep_$*"; \
+	 echo "$$command"; \
+	 $$command > $(BUILD)/jobs/sweep_$*.log 2>&1; status=$$?; \
+	 { echo "# $(RULE)"; \
+	   echo "# $${bench}_$$corner.txt   $$bench bench at the $$corner corner, written by make sweep-$*"; \
+	   echo "# $(RULE)"; \
+	   echo; \
+	   echo "$$command"; \
+	   echo; \
+	   cat $(BUILD)/jobs/sweep_$*.log; \
+	   echo; \
+	   echo "exit status $$status"; } > runs/$${bench}_$$corner.txt; \
+	 tail -n 4 runs/$${bench}_$$corner.txt

@@ -33,12 +33,14 @@ vt3 t30 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3 t30 t3 10k
 
 * ------------------------------------------------------------------------------
-* Run: wake-up and 1.2 ms of settling, then one 625 Hz period (four at 2.5 kHz)
+* Run: wake-up, READY about 0.89 ms after EN, then from 0.93 ms one 625 Hz
+* period (four at 2.5 kHz) to the last whole lock period before 2.56 ms
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 2.85m 0 100n
+save v(lock) v(xdut.xcore.q1) v(xdut.xcore.q2) v(out) v(ready)
+tran 0.5u 2.56m 0 100n
 let q1 = v(xdut.xcore.q1)
 let q2 = v(xdut.xcore.q2)
 wrdata tone.txt v(lock) q1 q2 v(out)

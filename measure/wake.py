@@ -37,7 +37,8 @@ class Wake:
     notes: list = field(default_factory=list)
 
 
-def wake_figures(table, vdd, lock="lock", q1="q1", q2="q2", out="out", en="en", ready="ready"):
+def wake_figures(table, vdd, lock="lock", q1="q1", q2="q2", out="out", en="en", ready="ready",
+                 final_count=STATIC_PERIODS):
     threshold = threshold_of(vdd)
     time = table.time
     enable = Level(time, table.column(en), threshold)
@@ -50,7 +51,7 @@ def wake_figures(table, vdd, lock="lock", q1="q1", q2="q2", out="out", en="en", 
     if enable_rising.size == 0:
         raise MeasureError(f"{table.path}: EN never rises")
 
-    final = static_duty(periods, STATIC_PERIODS)
+    final = static_duty(periods, final_count)
     wake = Wake([], final)
     if not final.lock:
         wake.notes.append(f"final value not locked: {final.lock.reason}")
@@ -135,7 +136,7 @@ def measure(arguments):
     vdd = cli.supply(arguments.vdd)
     names = cli.columns(arguments.column)
     table = read_table(arguments.file, [names[role] for role in cli.ROLES])
-    wake = wake_figures(table, vdd, **names)
+    wake = wake_figures(table, vdd, **names, final_count=arguments.final_periods)
 
     figures = [("locked", bool(wake.final.lock))]
     for case in wake.cases:
@@ -151,6 +152,9 @@ def measure(arguments):
 def main(argv=None):
     parser = cli.parser("wake", "Enable-to-ready delay and duty settling at ready.")
     parser.add_argument("file")
+    parser.add_argument("--final-periods", type=int, default=STATIC_PERIODS,
+                        help=f"last N whole lock periods that give the final value "
+                             f"(default {STATIC_PERIODS})")
     arguments = parser.parse_args(argv)
     return cli.run("wake", lambda: measure(arguments))
 
