@@ -40,6 +40,7 @@ rt3 t30 t3 10k
 .control
 set wr_singlescale
 set wr_vecnames
+save v(lk) v(xc.q1) v(xc.q2) v(out) v(xc.xbias.vloopc) i(vdd)
 tran 0.5u 1000u 0 100n
 let lock = v(lk)
 let q1 = v(xc.q1)
