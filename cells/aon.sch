@@ -52,13 +52,13 @@ C {lab_pin.sym} 20 470 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 440 0 1 {name=l20 lab=VSS}
 T {fast clear when EN falls} 140 430 0 0 0.18 0.18 {}
 T {Power headers and decoupling} -40 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MHA l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MHA l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -20 700 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 20 730 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 20 700 0 1 {name=l24 lab=VDD}
-T {about 1 kOhm: VDDA within 65 mV of VDD through the comparators' turn-on surge at fast (2 um let it fall past 80 mV); 1.1 nA off at fast} 140 690 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 810 0 0 {name=MHD l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 kOhm and 0.35 us turn-on at slow, 0.3 nA off at fast} 140 690 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 810 0 0 {name=MHD l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 780 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 810 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 20 840 0 1 {name=l27 lab=VDDD}
