@@ -87,7 +87,7 @@ clean:
 # Jobs
 # ------------------------------------------------------------------------------
 
-TONE_FIGURES   := mod_2500_pts mod_625_pts selectivity_db
+TONE_FIGURES   := mod_2500_pts
 TONE_LINES     := $(subst $(eval) ,|,$(TONE_FIGURES))
 RULE           := ==============================================================================
 TONE50_CORNERS := slow fast

@@ -1,4 +1,4 @@
-Tobilo tone response, whole macro, 2.5 kHz and 625 Hz applied together
+Tobilo tone response, whole macro, 2.5 kHz
 * ------------------------------------------------------------------------------
 * Macro, typical trim code held
 * ------------------------------------------------------------------------------
@@ -18,8 +18,7 @@ ven en0 0 pwl(0 0 2u 0 2.02u {vdd})
 ren en0 en 10k
 vlock lock0 0 pulse(0 {vdd} 5u 20n 20n 15.2388u 30.5176u)
 rlock lock0 lock 10k
-vtone2500 in0 in1 sin(0 {amp} 2500 0 0 0)
-vtone625 in1 0 sin(0.25 {amp} 625 0 0 0)
+vtone2500 in0 0 sin(0.25 {amp} 2500 0 0 0)
 rin in0 in 100k
 vinr inr0 0 0.25
 rinr inr0 inref 100k
@@ -33,14 +32,15 @@ vt3 t30 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3 t30 t3 10k
 
 * ------------------------------------------------------------------------------
-* Run: wake-up, READY about 0.89 ms after EN, then from 0.93 ms one 625 Hz
-* period (four at 2.5 kHz) to the last whole lock period before 2.56 ms
+* Run: wake-up, READY about 0.89 ms after EN, then one 2.5 kHz period from
+* 0.93 ms to the last whole lock period before 1.35 ms. The two-tone run with
+* 625 Hz (tone_pair.sp) is 1.2 ms longer and runs outside CI.
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
 save v(lock) v(xdut.xcore.q1) v(xdut.xcore.q2) v(out) v(ready)
-tran 0.5u 2.56m 0 100n
+tran 0.5u 1.35m 0 100n
 let q1 = v(xdut.xcore.q1)
 let q2 = v(xdut.xcore.q2)
 wrdata tone.txt v(lock) q1 q2 v(out)

@@ -1,0 +1,49 @@
+Tobilo tone pair, whole macro, 2.5 kHz and 625 Hz applied together
+* ------------------------------------------------------------------------------
+* Macro, typical trim code held
+* ------------------------------------------------------------------------------
+.include ../spice/tobilo.spice
+.param trim_code=9
+.param amp=20m
+
+xdut vdd 0 iref en lock in inref t0 t1 t2 t3 out ready tobilo
+cout out 0 100f
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+iref iref 0 5n
+ven en0 0 pwl(0 0 2u 0 2.02u {vdd})
+ren en0 en 10k
+vlock lock0 0 pulse(0 {vdd} 5u 20n 20n 15.2388u 30.5176u)
+rlock lock0 lock 10k
+vtone2500 in0 in1 sin(0 {amp} 2500 0 0 0)
+vtone625 in1 0 sin(0.25 {amp} 625 0 0 0)
+rin in0 in 100k
+vinr inr0 0 0.25
+rinr inr0 inref 100k
+vt0 t00 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+rt0 t00 t0 10k
+vt1 t10 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+rt1 t10 t1 10k
+vt2 t20 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+rt2 t20 t2 10k
+vt3 t30 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+rt3 t30 t3 10k
+
+* ------------------------------------------------------------------------------
+* Run: wake-up, READY about 0.89 ms after EN, then from 0.93 ms one 625 Hz
+* period (four at 2.5 kHz) to the last whole lock period before 2.56 ms
+* ------------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+save v(lock) v(xdut.xcore.q1) v(xdut.xcore.q2) v(out) v(ready)
+tran 0.5u 2.56m 0 100n
+let q1 = v(xdut.xcore.q1)
+let q2 = v(xdut.xcore.q2)
+wrdata tone_pair.txt v(lock) q1 q2 v(out)
+meas tran ready_at when v(ready)={vdd/2} rise=1
+.endc
+.end

@@ -42,7 +42,36 @@ figure.
 
 ## 3. Results
 
-RESULTS
+All figures are from the transistor schematics (no layout exists). "CI"
+is `signoff run signoff/tobilo.toml` in `.ci/run` on a clean clone
+(DATE_CI); a sweep is `make sweep-BENCH-CORNER`, recorded in
+runs/BENCH_CORNER.txt. "Stop" means that ngspice stopped with "timestep
+too small" (doc/failure_header_sag.rst, doc/failure_comparator_numerics.rst).
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| tone_response_typical, modulation at 2.5 kHz, 20 mV | at least 3 pts | TONE_TT | | | CI |
+| tone_response_corners | at least 2 pts | TONE_TT | stop at 37.2 us | stop at 6.9 us | CI |
+| bandpass_selectivity, 2.5 kHz over 625 Hz | at least 6 dB | not run | not run | not run | sweep tone_pair |
+| listen_power | at most 500 nW | POWER_TT | | | CI |
+| powerdown_current | at most 30 nA | | | 7.79 nA | CI |
+| centring_contraction (project) | at most 0.85 a lock period | 0.715 | 0.698 | 0.857 | CI |
+| centring_settle (project) | at most 854 us | 596 us | 657 us | not settled | CI |
+| pd_out_low (project) | at most 0.06 V | | | 0.5 uV | CI |
+| xorpd_out_isolated (project) | at most 0.06 V | 19 nV | 1.6 nV | 0.5 uV | CI |
+| ready_on_count (project) | 0 to 100 ns | 4.4 ns | stop at 96.6 us | 3.6 ns | CI |
+| ready_clears_with_en (project) | at most 100 ns | 6.0 ns | stop at 96.6 us | 4.5 ns | CI |
+| static_duty_corners | at most 8 pts | 0.067 (49.93 %) | STATIC_SLOW | STATIC_FAST | sweep static |
+| loop_stability | at most 0.9 a half period | 0.812 | not run | not run | sweep loop |
+| oscillator_startup | at most 300 us | 519 us or more (state 5 not settled) | not run | not run | sweep startup |
+| wakeup_time, wakeup_duty_settled | 1000 us, 5 pts | WAKE_TT | not run | not run | sweep wake |
+| static_duty_trimmed, trim spans, offset_sigma | | not run on this netlist | | | sweep trim, static |
+| model_agreement, sequencer rows | | not built | | | |
+
+The core at tt draws 186 nA from VDDA in the static bench (sweep static,
+tt). The always-on wake bench puts READY 910.5 us after EN at tt and fast
+(aon_wake, CI). The planted fault driver_gate (the OUT driver's NMOS gate
+on X) is caught by xorpd_out_isolated (FAULT_RESULT).
 
 ## 4. Tools
 
@@ -58,13 +87,14 @@ failed is on the pending list, signoff/pending, which CI prints.
 Two commands do all the set-up on a fresh machine (the Makefile makes a
 venv in build/ and installs requirements.txt into it):
 
-    make tone     # the main job: the tone bench at typical, prints mod_2500_pts, mod_625_pts, selectivity_db
+    make tone     # the main job: the tone bench at typical, prints mod_2500_pts
     make test     # the measurement tests
 
 Other targets: `make all` (netlists, synthesis, venv), `make signoff`
 (every check of signoff/tobilo.toml, as in CI), `make sweep-BENCH-CORNER`
 (one of the benches too long for CI, from benches/sweeps.toml: static,
-trim, wake, startup or loop at tt, slow or fast; its output and exit
+trim, wake, startup, loop or tone_pair (2.5 kHz and 625 Hz together) at
+tt, slow or fast; its output and exit
 status are recorded in runs/BENCH_CORNER.txt, failed or not), `make
 sweep-tone50` (the tone bench at 50 mV amplitude at slow and fast, recorded
 in runs/), `make rtl-sim` (the sequencer's smoke run). CI is `.ci/run`: it
