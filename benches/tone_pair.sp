@@ -39,7 +39,7 @@ rt3 t30 t3 10k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lock) v(xdut.xcore.q1) v(xdut.xcore.q2) v(out) v(ready)
+save v(lock) v(xdut.xcore.q1) v(xdut.xcore.q2) v(out) v(ready) v(vdd)
 tran 0.5u 2.56m 0 100n
 let q1 = v(xdut.xcore.q1)
 let q2 = v(xdut.xcore.q2)

@@ -8,7 +8,7 @@ The whole-macro tone deck at the fast corner (ff, 1.32 V, 70 C, schematic,
 signoff sim of the tone bench) stops with "timestep too small" at 6.9 us,
 node EN_B of the always-on cell (the gate node of both headers), about 5 us
 after EN rose and with RUN still low. The tone deck at slow stops the same
-way at 37.2 us, just after the synchronised enable starts the core. The
+way at 37 to 38 us, just after the synchronised enable starts the core. The
 rows that the tone bench measures at slow and fast stay pending with these
 stops as their reason.
 
