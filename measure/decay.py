@@ -178,27 +178,26 @@ class Settle:
 
 
 def settle_time(periods, start, tolerance, final_count):
-    """Time from start after which every whole period stays good to the end.
+    """Time from start after which every whole Q1 window stays good to the end.
 
-    A period is good when Q1 and Q2 each rise once in it and its duty is within
-    tolerance of the final value, the mean of the last final_count periods,
-    which must pass the lock check.
+    A window is good when Q1 and Q2 each rise once in every lock period under
+    it and its duty is within tolerance of the final value, the mean of the
+    last final_count windows, which must pass the static lock check.
     """
     if final_count < 1:
         raise MeasureError(f"final period count must be at least 1, not {final_count}")
     after = periods.select(periods.start >= start)
     if len(after) <= final_count:
-        raise MeasureError(f"{len(after)} whole lock periods after "
+        raise MeasureError(f"{len(after)} whole Q1 windows after "
                            f"{start * 1e6:.3f} us, more than {final_count} needed")
 
     final = after.select(slice(len(after) - final_count, None))
-    lock = check_lock(final)
+    lock = check_lock(final, spread=final.duty)
     if not lock:
         return Settle(None, None, lock, None)
     final_pct = float(np.mean(final.duty))
 
-    good = ((np.abs(after.duty - final_pct) <= tolerance)
-            & (after.q1_edges == 1) & (after.q2_edges == 1))
+    good = (np.abs(after.duty - final_pct) <= tolerance) & after.locked
     bad = np.nonzero(~good)[0]
     first = 0 if bad.size == 0 else int(bad[-1]) + 1
     return Settle(float(after.start[first] - start), final_pct, lock, first)

@@ -26,9 +26,9 @@ def run_start(table, vdd, column="run"):
 def measure_file(path, vdd, tolerance, final_count):
     """Lock time after RUN, and whether it is only a lower bound.
 
-    When the last final_count periods fail the lock check, the oscillators have
+    When the last final_count Q1 windows fail the lock check, the oscillators have
     not settled within the run, and the time from RUN to the end of the last
-    whole period is given as a lower bound.
+    whole Q1 window is given as a lower bound.
     """
     table = read_table(path, ("lock", "q1", "q2", "out", "run"))
     start = run_start(table, vdd)
@@ -67,7 +67,7 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_PTS,
                         help="points from the final value (default 5)")
     parser.add_argument("--final-periods", type=int, default=FINAL_PERIODS,
-                        help="last N whole lock periods that give the final value (default 4)")
+                        help="last N whole Q1 windows that give the final value (default 4)")
     arguments = parser.parse_args(argv)
     return cli.run("startup", lambda: measure(arguments))
 

@@ -5,7 +5,7 @@
 import sys
 
 from . import cli
-from .duty import per_period_duty, static_duty
+from .duty import DRIFT_LIMIT_PTS, STATIC_PERIODS, per_period_duty, static_duty
 from .waveform import read_table
 
 
@@ -17,20 +17,29 @@ def measure(arguments):
     result = static_duty(periods, arguments.periods, arguments.start, arguments.stop)
 
     window = result.window
-    notes = [f"{len(window)} lock periods from {window.start[0] * 1e6:.3f} "
-             f"to {window.stop[-1] * 1e6:.3f} us"]
+    notes = []
+    if len(window):
+        notes.append(f"{len(window)} Q1 windows from {window.start[0] * 1e6:.3f} "
+                     f"to {window.stop[-1] * 1e6:.3f} us")
+    figures = [("locked", bool(result.lock))]
+    if result.drift_pts is not None:
+        figures.append(("drift_pts", result.drift_pts))
     if not result.lock:
         notes.append(f"not locked: {result.lock.reason}")
-        return [("locked", False)], notes
-    return [("locked", True), ("duty_pct", result.duty_pct),
-            ("error_pts", result.error_pts)], notes
+    if result.drift_pts is not None and not result.settled:
+        notes.append(f"not settled: drift {result.drift_pts:.4g} points a lock period, "
+                     f"limit {DRIFT_LIMIT_PTS:g}, so no duty_pct")
+    if result.duty_pct is not None:
+        figures += [("duty_pct", result.duty_pct), ("error_pts", result.error_pts)]
+    return figures, notes
 
 
 def main(argv=None):
-    parser = cli.parser("static", "Static duty cycle of OUT over whole lock periods.")
+    parser = cli.parser("static", "Static duty cycle of OUT over whole Q1 windows.")
     parser.add_argument("file")
     parser.add_argument("--periods", type=int,
-                        help="last N whole lock periods (default 16, or all in --start/--stop)")
+                        help=f"last N whole Q1 windows (default {STATIC_PERIODS}, "
+                             "or all in --start/--stop)")
     parser.add_argument("--start", type=float, help="window start in seconds")
     parser.add_argument("--stop", type=float, help="window stop in seconds")
     arguments = parser.parse_args(argv)

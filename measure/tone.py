@@ -1,5 +1,5 @@
 # ==============================================================================
-# tone.py   duty-cycle modulation at a tone frequency
+# tone.py   duty-cycle modulation at one or two tone frequencies
 # ==============================================================================
 
 import math
@@ -10,9 +10,7 @@ import numpy as np
 
 from . import cli
 from .duty import Lock, Periods, check_lock, per_period_duty
-from .waveform import MeasureError, read_table
-
-MIN_SAMPLES = 4
+from .waveform import Level, MeasureError, read_table, threshold_of
 
 
 # ------------------------------------------------------------------------------
@@ -21,88 +19,137 @@ MIN_SAMPLES = 4
 
 @dataclass
 class ToneFit:
-    """amplitude_pts is the peak modulation, None unless the window is locked."""
+    """amplitude_pts is the peak modulation, None unless the window is locked.
+
+    start and stop bound the fit window, and window holds the Q1 windows in it.
+    """
     amplitude_pts: object
     mean_pct: object
     phase_deg: object
     tone_periods: int
     lock: Lock
     window: Periods
+    start: float
+    stop: float
 
 
-def fit_tone(periods, frequency, settle=0.0):
-    """Least-squares fit of a + b sin(2 pi f t) + c cos(2 pi f t) to the duty.
+def fit_window(periods, frequencies, start, stop):
+    """Joint least-squares fit of a mean and one sine/cosine pair per tone.
 
-    The window is the last whole number of tone periods after settle, ending at
-    the last whole lock period, and takes the lock periods wholly inside it.
+    The fit takes the Q1 windows wholly inside start to stop, and its lock check
+    is the edge count under them and the residual below 1 point. Returns one
+    ToneFit per frequency, all sharing the window and the lock check.
     """
-    if not frequency > 0:
-        raise MeasureError(f"tone frequency must be positive, not {frequency}")
+    window = periods.within(start - 1e-12, stop + 1e-12)
+    columns = 1 + 2 * len(frequencies)
+    if len(window) < columns + 2:
+        raise MeasureError(f"{len(window)} Q1 windows in the fit window from "
+                           f"{start * 1e6:.3f} to {stop * 1e6:.3f} us, "
+                           f"{columns + 2} needed")
+
+    basis = [np.ones_like(window.mid)]
+    for frequency in frequencies:
+        angle = 2 * math.pi * frequency * window.mid
+        basis += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(basis)
+    coefficients, *_ = np.linalg.lstsq(basis, window.duty, rcond=None)
+    residual = window.duty - basis @ coefficients
+    lock = check_lock(window, spread=residual, what="duty spread about the fit")
+
+    fits = []
+    for index, frequency in enumerate(frequencies):
+        count = math.floor((stop - start) * frequency + 1e-6)
+        if not lock:
+            fits.append(ToneFit(None, None, None, count, lock, window, start, stop))
+            continue
+        sine, cosine = coefficients[1 + 2 * index], coefficients[2 + 2 * index]
+        fits.append(ToneFit(float(math.hypot(sine, cosine)), float(coefficients[0]),
+                            float(math.degrees(math.atan2(cosine, sine))), count, lock,
+                            window, start, stop))
+    return fits
+
+
+def check_frequencies(frequencies):
+    if not all(frequency > 0 for frequency in frequencies):
+        raise MeasureError(f"tone frequencies must be positive, not {frequencies}")
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasureError("the tone frequencies must differ")
+
+
+# ------------------------------------------------------------------------------
+# Fit windows
+# ------------------------------------------------------------------------------
+
+def fit_last(periods, frequencies, settle=0.0):
+    """Fit over the last whole periods of the lowest tone after settle.
+
+    The window ends at the last whole Q1 window.
+    """
+    check_frequencies(frequencies)
     first, last = periods.span
     if not first <= settle < last:
         raise MeasureError(f"settling time {settle * 1e6:.3f} us is outside the data "
                            f"({first * 1e6:.3f} to {last * 1e6:.3f} us)")
     if len(periods) == 0:
-        raise MeasureError("no whole lock period in the data")
+        raise MeasureError("no whole Q1 window in the data")
 
+    lowest = min(frequencies)
     end = float(periods.stop[-1])
     begin = max(settle, float(periods.start[0]))
 
     # the small allowance keeps an exact multiple from losing a period to rounding
-    count = math.floor((end - begin) * frequency + 1e-9)
+    count = math.floor((end - begin) * lowest + 1e-9)
     if count < 1:
         raise MeasureError(f"fit window {max(end - begin, 0) * 1e6:.3f} us after settling "
-                           f"is shorter than one tone period ({1e6 / frequency:.3f} us)")
-    start = end - count / frequency
-    window = periods.within(start - 1e-12, end)
-    if len(window) < MIN_SAMPLES:
-        raise MeasureError(f"{len(window)} lock periods in the fit window, "
-                           f"{MIN_SAMPLES} needed")
+                           f"is shorter than one tone period ({1e6 / lowest:.3f} us)")
+    return fit_window(periods, frequencies, end - count / lowest, end)
 
-    angle = 2 * math.pi * frequency * window.mid
-    basis = np.column_stack((np.ones_like(angle), np.sin(angle), np.cos(angle)))
-    (mean, sine, cosine), *_ = np.linalg.lstsq(basis, window.duty, rcond=None)
-    residual = window.duty - basis @ np.array([mean, sine, cosine])
 
-    lock = check_lock(window, spread=residual)
-    if not lock:
-        return ToneFit(None, None, None, count, lock, window)
-    return ToneFit(float(math.hypot(sine, cosine)), float(mean),
-                   float(math.degrees(math.atan2(cosine, sine))), count, lock, window)
+def fit_tone(periods, frequency, settle=0.0):
+    """Single tone over the last whole tone periods after settle."""
+    return fit_last(periods, [frequency], settle)[0]
 
 
 def fit_tones(periods, frequencies, settle=0.0):
-    """Joint least-squares fit of a mean and one sine per tone, for tones applied together.
-
-    The window is the last whole number of periods of the lowest tone after
-    settle. Returns one ToneFit per frequency, sharing the window and the lock
-    check on the joint residual.
-    """
-    if len(frequencies) < 2 or len(set(frequencies)) != len(frequencies):
+    """Tones applied together, over the last whole periods of the lowest after settle."""
+    if len(frequencies) < 2:
         raise MeasureError("a joint fit wants two or more different tone frequencies")
-    lowest = min(frequencies)
-    single = fit_tone(periods, lowest, settle)
-    window = single.window
-    columns = [np.ones_like(window.mid)]
-    for frequency in frequencies:
-        angle = 2 * math.pi * frequency * window.mid
-        columns += [np.sin(angle), np.cos(angle)]
-    basis = np.column_stack(columns)
-    if len(window) < basis.shape[1] + 2:
-        raise MeasureError(f"{len(window)} lock periods cannot carry {len(frequencies)} tones")
-    coefficients, *_ = np.linalg.lstsq(basis, window.duty, rcond=None)
-    residual = window.duty - basis @ coefficients
-    lock = check_lock(window, spread=residual)
-    fits = []
-    for index, frequency in enumerate(frequencies):
-        sine, cosine = coefficients[1 + 2 * index], coefficients[2 + 2 * index]
-        count = math.floor((window.stop[-1] - window.start[0]) * frequency + 1e-6)
-        if not lock:
-            fits.append(ToneFit(None, None, None, count, lock, window))
-        else:
-            fits.append(ToneFit(float(math.hypot(sine, cosine)), float(coefficients[0]),
-                                float(math.degrees(math.atan2(cosine, sine))), count, lock, window))
-    return fits
+    return fit_last(periods, frequencies, settle)
+
+
+def ready_edges(table, vdd, column="ready"):
+    """Rising edges of READY; the first anchors the fit."""
+    level = Level(table.time, table.column(column), threshold_of(vdd))
+    if level.rising.size == 0:
+        state = "high" if level.initial else "low"
+        raise MeasureError(f"{table.path}: READY never rises (it is {state} "
+                           "from the start of the file)")
+    return level.rising
+
+
+def fit_after_ready(periods, frequencies, ready, after):
+    """Fit over one period of the lowest tone from the after-th LOCK edge after READY.
+
+    The window is fixed by READY, so the file must run on to the LOCK edge that
+    closes the lock period holding the end of the window.
+    """
+    check_frequencies(frequencies)
+    if after < 1:
+        raise MeasureError(f"the fit starts on a LOCK edge after READY, "
+                           f"so --after-ready must be 1 or more, not {after}")
+    clock = periods.clock
+    edges = np.concatenate((clock.start, clock.stop[-1:]))
+    following = edges[edges > ready]
+    if following.size < after:
+        raise MeasureError(f"{following.size} LOCK rising edges after READY at "
+                           f"{ready * 1e6:.3f} us, the fit starts on edge {after}")
+    start = float(following[after - 1])
+    stop = start + 1 / min(frequencies)
+    if stop > edges[-1]:
+        raise MeasureError(f"the file does not cover the fit window from "
+                           f"{start * 1e6:.3f} to {stop * 1e6:.3f} us: its last whole "
+                           f"lock period ends at {edges[-1] * 1e6:.3f} us")
+    return fit_window(periods, frequencies, start, stop)
 
 
 def selectivity_db(first, second):
@@ -119,69 +166,90 @@ def figure_name(frequency):
     return f"mod_{frequency:g}_pts"
 
 
-def measure_file(path, frequency, settle, vdd, names):
-    table = read_table(path, [names[role] for role in ("lock", "q1", "q2", "out")])
+def measure_file(path, frequencies, arguments, vdd, names):
+    """Fits of one file, one per frequency, with notes on the window."""
+    roles = ["lock", "q1", "q2", "out"]
+    if arguments.after_ready is not None:
+        roles.append("ready")
+    table = read_table(path, [names[role] for role in roles])
     periods = per_period_duty(table, vdd, names["lock"], names["q1"], names["q2"], names["out"])
-    fit = fit_tone(periods, frequency, settle)
 
+    notes = []
+    if arguments.after_ready is not None:
+        rises = ready_edges(table, vdd, names["ready"])
+        ready = float(rises[0])
+        if rises.size > 1:
+            notes.append(f"{path}: READY rises {rises.size} times, the first anchors the fit")
+        fits = fit_after_ready(periods, frequencies, ready, arguments.after_ready)
+        anchor = f"READY at {ready * 1e6:.3f} us, "
+    else:
+        fits = fit_last(periods, frequencies, arguments.settle or 0.0)
+        anchor = ""
+
+    fit = fits[0]
     window = fit.window
-    notes = [f"{path}: {fit.tone_periods} tone periods at {frequency:g} Hz, "
-             f"{len(window)} lock periods from {window.start[0] * 1e6:.3f} "
-             f"to {window.stop[-1] * 1e6:.3f} us"]
+    tones = " and ".join(f"{frequency:g}" for frequency in frequencies)
+    notes.append(f"{path}: {anchor}fit of {tones} Hz from {fit.start * 1e6:.3f} to "
+                 f"{fit.stop * 1e6:.3f} us ({(fit.stop - fit.start) * 1e6:.3f} us), "
+                 f"{len(window)} Q1 windows from {window.start[0] * 1e6:.3f} to "
+                 f"{window.stop[-1] * 1e6:.3f} us")
     if not fit.lock:
         notes.append(f"{path}: not locked: {fit.lock.reason}")
-    return fit, notes
+    return fits, notes
+
+
+def frequency_pair(first, second, what):
+    try:
+        return [float(first), float(second)]
+    except ValueError:
+        raise MeasureError(f"{what} wants frequencies in Hz, not {first!r} and "
+                           f"{second!r}") from None
 
 
 def measure(arguments):
     vdd = cli.supply(arguments.vdd)
     names = cli.columns(arguments.column)
+    if arguments.settle is not None and arguments.after_ready is not None:
+        raise MeasureError("give --settle or --after-ready, not both")
+    modes = sum(bool(mode) for mode in (arguments.joint, arguments.pair, arguments.file))
+    if modes != 1:
+        raise MeasureError("give --freq F FILE, --joint FILE F1 F2 or --pair FILE1 F1 FILE2 F2")
+    if (arguments.joint or arguments.pair) and (arguments.freq is not None or arguments.name):
+        raise MeasureError("--joint and --pair take no --freq or --name")
 
     if arguments.joint:
-        path, first_text, second_text = arguments.joint
-        try:
-            frequencies = [float(first_text), float(second_text)]
-        except ValueError:
-            raise MeasureError("--joint wants FILE F1 F2 with frequencies in Hz") from None
-        table = read_table(path, [names[role] for role in ("lock", "q1", "q2", "out")])
-        periods = per_period_duty(table, vdd, names["lock"], names["q1"], names["q2"], names["out"])
-        fits = fit_tones(periods, frequencies, arguments.settle)
-        window = fits[0].window
-        notes = [f"{path}: tones {frequencies[0]:g} and {frequencies[1]:g} Hz fitted together over "
-                 f"{len(window)} lock periods from {window.start[0] * 1e6:.3f} to {window.stop[-1] * 1e6:.3f} us"]
+        path, first, second = arguments.joint
+        frequencies = frequency_pair(first, second, "--joint")
+        fits, notes = measure_file(path, frequencies, arguments, vdd, names)
         figures = [("locked", bool(fits[0].lock))]
         if fits[0].lock:
-            figures += [(figure_name(frequency), fit.amplitude_pts) for frequency, fit in zip(frequencies, fits)]
-            figures.append(("selectivity_db", selectivity_db(fits[0].amplitude_pts, fits[1].amplitude_pts)))
-        else:
-            notes.append(f"{path}: not locked: {fits[0].lock.reason}")
+            figures += [(figure_name(frequency), fit.amplitude_pts)
+                        for frequency, fit in zip(frequencies, fits)]
+            figures.append(("selectivity_db",
+                            selectivity_db(fits[0].amplitude_pts, fits[1].amplitude_pts)))
         return figures, notes
 
     if arguments.pair:
-        if arguments.freq is not None or arguments.file or arguments.name:
-            raise MeasureError("--pair takes no --freq, --name or lone FILE")
-        first_path, first_text, second_path, second_text = arguments.pair
-        try:
-            cases = [(first_path, float(first_text)), (second_path, float(second_text))]
-        except ValueError:
-            raise MeasureError("--pair wants FILE1 F1 FILE2 F2 with frequencies in Hz") from None
-        names_out = [figure_name(frequency) for _, frequency in cases]
-        if names_out[0] == names_out[1]:
+        first_path, first, second_path, second = arguments.pair
+        frequencies = frequency_pair(first, second, "--pair")
+        cases = [(first_path, frequencies[0]), (second_path, frequencies[1])]
+        labels = [figure_name(frequency) for frequency in frequencies]
+        if labels[0] == labels[1]:
             raise MeasureError("--pair wants two different frequencies")
     else:
-        if arguments.freq is None or not arguments.file:
-            raise MeasureError("give --freq F FILE, or --pair FILE1 F1 FILE2 F2")
+        if arguments.freq is None:
+            raise MeasureError("give --freq F with a lone FILE")
         cases = [(arguments.file, arguments.freq)]
-        names_out = [arguments.name or figure_name(arguments.freq)]
+        labels = [arguments.name or figure_name(arguments.freq)]
 
     fits, notes = [], []
     for path, frequency in cases:
-        fit, file_notes = measure_file(path, frequency, arguments.settle, vdd, names)
-        fits.append(fit)
+        file_fits, file_notes = measure_file(path, [frequency], arguments, vdd, names)
+        fits += file_fits
         notes += file_notes
 
     figures = [("locked", bool(fit.lock)) for fit in fits]
-    figures += [(name, fit.amplitude_pts) for name, fit in zip(names_out, fits) if fit.lock]
+    figures += [(label, fit.amplitude_pts) for label, fit in zip(labels, fits) if fit.lock]
     if len(fits) == 2 and all(fit.lock for fit in fits):
         figures.append(("selectivity_db",
                         selectivity_db(fits[0].amplitude_pts, fits[1].amplitude_pts)))
@@ -189,15 +257,19 @@ def measure(arguments):
 
 
 def main(argv=None):
-    parser = cli.parser("tone", "Duty-cycle modulation at a tone frequency.")
+    parser = cli.parser("tone", "Duty-cycle modulation at one or two tone frequencies.")
     parser.add_argument("file", nargs="?")
     parser.add_argument("--freq", type=float, help="tone frequency in Hz")
-    parser.add_argument("--pair", nargs=4, metavar=("FILE1", "F1", "FILE2", "F2"),
-                        help="two files and their tone frequencies; adds selectivity_db")
     parser.add_argument("--joint", nargs=3, metavar=("FILE", "F1", "F2"),
                         help="one file with two tones applied together; adds selectivity_db")
-    parser.add_argument("--settle", type=float, default=0.0,
-                        help="settling time in seconds left out of the fit")
+    parser.add_argument("--pair", nargs=4, metavar=("FILE1", "F1", "FILE2", "F2"),
+                        help="two files and their tone frequencies; adds selectivity_db")
+    parser.add_argument("--after-ready", type=int, metavar="N",
+                        help="fit one period of the lowest tone from the Nth LOCK rising "
+                             "edge after READY rises (the file needs a ready column)")
+    parser.add_argument("--settle", type=float,
+                        help="fit the last whole tone periods after this time in seconds "
+                             "(default 0)")
     parser.add_argument("--name", help="figure name (default mod_F_pts)")
     arguments = parser.parse_args(argv)
     return cli.run("tone", lambda: measure(arguments))

@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import cli
-from .duty import STATIC_PERIODS, Static, check_lock, per_period_duty, static_duty
+from .duty import (DRIFT_LIMIT_PTS, STATIC_PERIODS, Static, check_lock, per_period_duty,
+                   static_duty)
 from .waveform import Level, MeasureError, read_table, threshold_of
 
 READY_GRACE = 2e-6
@@ -18,7 +19,7 @@ READY_GRACE = 2e-6
 class WakeCase:
     """One EN rising edge and the READY rising edge that answers it.
 
-    locked and settle_pts are None where the lock period at READY cannot be
+    locked and settle_pts are None where the Q1 window after READY cannot be
     judged (EN falls or the file ends inside it, or the final value is unlocked).
     """
     enable: float
@@ -51,10 +52,18 @@ def wake_figures(table, vdd, lock="lock", q1="q1", q2="q2", out="out", en="en", 
     if enable_rising.size == 0:
         raise MeasureError(f"{table.path}: EN never rises")
 
-    final = static_duty(periods, final_count)
+    # the file cannot always show a settled drift, so it is reported, not judged
+    final = static_duty(periods, final_count, drift_limit=None)
     wake = Wake([], final)
     if not final.lock:
         wake.notes.append(f"final value not locked: {final.lock.reason}")
+    if final.drift_pts is not None and not abs(final.drift_pts) < DRIFT_LIMIT_PTS:
+        wake.notes.append(f"final drift {final.drift_pts:.4g} points a lock period, at or "
+                          f"above the static limit {DRIFT_LIMIT_PTS:g}")
+    if len(final.window) and answer.rising.size and final.window.start[0] < answer.rising[-1]:
+        wake.notes.append(f"the final value starts at {final.window.start[0] * 1e6:.3f} us, "
+                          f"before the last READY rising edge at "
+                          f"{answer.rising[-1] * 1e6:.3f} us")
 
     # READY high while EN is low, after the grace time that follows EN falling
     forbidden = []
@@ -109,11 +118,11 @@ def wake_figures(table, vdd, lock="lock", q1="q1", q2="q2", out="out", en="en", 
 
 
 def settle_case(case, periods, enable_falling, final, notes):
-    """Duty of the first whole lock period after READY, against the final value."""
+    """Duty of the first whole Q1 window after READY, against the final value."""
     after = np.nonzero(periods.start >= case.ready)[0]
     falls = enable_falling[enable_falling > case.ready]
     if after.size == 0 or (falls.size and periods.stop[after[0]] > falls[0]):
-        notes.append(f"no whole lock period with EN high after READY at "
+        notes.append(f"no whole Q1 window with EN high after READY at "
                      f"{case.ready * 1e6:.3f} us, no settle_pts for this case")
         return
     if not final.lock:
@@ -139,6 +148,8 @@ def measure(arguments):
     wake = wake_figures(table, vdd, **names, final_count=arguments.final_periods)
 
     figures = [("locked", bool(wake.final.lock))]
+    if wake.final.drift_pts is not None:
+        figures.append(("final_drift_pts", wake.final.drift_pts))
     for case in wake.cases:
         figures += [("ready_us", case.ready_us), ("ready_edges", case.ready_edges)]
         if case.locked is not None:
@@ -153,7 +164,7 @@ def main(argv=None):
     parser = cli.parser("wake", "Enable-to-ready delay and duty settling at ready.")
     parser.add_argument("file")
     parser.add_argument("--final-periods", type=int, default=STATIC_PERIODS,
-                        help=f"last N whole lock periods that give the final value "
+                        help=f"last N whole Q1 windows that give the final value "
                              f"(default {STATIC_PERIODS})")
     arguments = parser.parse_args(argv)
     return cli.run("wake", lambda: measure(arguments))

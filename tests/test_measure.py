@@ -92,11 +92,13 @@ def write_wrdata(path, signals, stop, edges=None):
     return path
 
 
-def channel(lags, q1_lag=0.25, q2_hz=None, q2_phase=0.0, tail=0.1):
-    """LOCK, Q1, Q2 and OUT = Q1 xor Q2 over len(lags) whole lock periods.
+def channel(lags, q1_lag=0.25, q2_hz=None, q2_phase=0.0, tail=1.1):
+    """LOCK, Q1, Q2 and OUT = Q1 xor Q2 over len(lags) whole Q1 windows.
 
-    Q2 lags Q1 by lags[k] lock periods in period k, so OUT has a duty of
-    200 lags[k] percent there while lags stay at or below a quarter period.
+    Q1 rises q1_lag lock periods after each LOCK edge, and Q2 lags Q1 by
+    lags[k] lock periods in window k, so OUT has a duty of 200 lags[k] percent
+    there for lags up to half a period. The file runs on to the next LOCK edge
+    after the last window, so that every window lies in whole lock periods.
     """
     count = len(lags)
     index = np.arange(-2, count + 2)
@@ -116,6 +118,14 @@ def channel(lags, q1_lag=0.25, q2_hz=None, q2_phase=0.0, tail=0.1):
 
 def lock_edge(k):
     return FIRST + k * PERIOD
+
+
+def q1_edge(k, q1_lag=0.25):
+    return lock_edge(k) + q1_lag * PERIOD
+
+
+def window_mid(k, q1_lag=0.25):
+    return lock_edge(k) + (q1_lag + 0.5) * PERIOD
 
 
 def lags_for(duty, count):
@@ -183,18 +193,19 @@ def test_known_duty(tmp_path, duty):
 def test_static_command(tmp_path):
     path = steady_file(tmp_path / "wave.txt", 71.3)
     values = figures(run("static", path))
-    assert [name for name, _ in values] == ["locked", "duty_pct", "error_pts"]
+    assert [name for name, _ in values] == ["locked", "drift_pts", "duty_pct", "error_pts"]
     assert values[0][1] == 1
-    assert values[1][1] == pytest.approx(71.3, abs=0.01)
-    assert values[2][1] == pytest.approx(21.3, abs=0.01)
+    assert abs(values[1][1]) < 1e-4
+    assert values[2][1] == pytest.approx(71.3, abs=0.01)
+    assert values[3][1] == pytest.approx(21.3, abs=0.01)
 
-    explicit = figures(run("static", path, "--vdd", VDD, "--periods", 8, vdd=None))
-    assert explicit[1][1] == pytest.approx(71.3, abs=0.01)
+    explicit = dict(figures(run("static", path, "--vdd", VDD, "--periods", 8, vdd=None)))
+    assert explicit["duty_pct"] == pytest.approx(71.3, abs=0.01)
 
 
 def test_threshold_is_half_the_supply(tmp_path):
     # OUT with 2 us ramps: a quarter-supply threshold stretches each of the two
-    # pulses of a lock period by 1 us
+    # pulses of a window by 1 us
     signals, stop = channel(lags_for(30.0, 20))
     path = write_wrdata(tmp_path / "slow.txt", signals, stop, edges={"out": 2e-6})
     half = static_duty(periods_of(path, VDD)).duty_pct
@@ -219,18 +230,19 @@ def test_window(tmp_path, order):
     periods = periods_of(path)
 
     assert static_duty(periods).duty_pct == pytest.approx(late, abs=0.01)
-    first = static_duty(periods, start=0.0, stop=lock_edge(20))
+    first = static_duty(periods, start=0.0, stop=q1_edge(20) + 1e-9)
     assert len(first.window) == 20
     assert first.duty_pct == pytest.approx(early, abs=0.01)
-    second = static_duty(periods, start=lock_edge(20), stop=lock_edge(40))
+    second = static_duty(periods, start=q1_edge(20) - 1e-9, stop=q1_edge(40) + 1e-9)
+    assert len(second.window) == 20
     assert second.duty_pct == pytest.approx(late, abs=0.01)
 
     # a window across the step is a spread fault, not a figure
     across = static_duty(periods, start=lock_edge(12), stop=lock_edge(28))
     assert not across.lock and across.duty_pct is None
 
-    values = figures(run("static", path, "--start", 0, "--stop", lock_edge(20)))
-    assert values[1][1] == pytest.approx(early, abs=0.01)
+    values = dict(figures(run("static", path, "--start", 0, "--stop", q1_edge(20) + 1e-9)))
+    assert values["duty_pct"] == pytest.approx(early, abs=0.01)
 
 
 NGSPICE_DECK = """wrdata format of a 71.3 % channel
@@ -256,9 +268,9 @@ def test_ngspice_wrdata(tmp_path):
     (tmp_path / "channel.sp").write_text(NGSPICE_DECK)
     subprocess.run(["ngspice", "-b", "channel.sp"], cwd=tmp_path, check=True,
                    capture_output=True, timeout=120)
-    values = figures(run("static", tmp_path / "channel.txt"))
-    assert values[0] == ("locked", 1.0)
-    assert values[1][1] == pytest.approx(71.3, abs=0.01)
+    values = dict(figures(run("static", tmp_path / "channel.txt")))
+    assert values["locked"] == 1
+    assert values["duty_pct"] == pytest.approx(71.3, abs=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -461,8 +473,9 @@ def test_supply_is_required(tmp_path):
 # ------------------------------------------------------------------------------
 
 def tone_lags(frequency, amplitude, centre, count, phase=0.3, settle_duty=None, settle=0.0):
-    """Lags giving a per-period duty of centre + amplitude sin(2 pi f t + phase)."""
-    middle = FIRST + (np.arange(count) + 0.5) * PERIOD
+    """Lags giving a window duty of centre + amplitude sin(2 pi f t + phase),
+    with t the middle of each Q1 window."""
+    middle = window_mid(np.arange(count))
     duty = centre + amplitude * np.sin(2 * math.pi * frequency * middle + phase)
     if settle_duty is not None:
         duty = np.where(middle < settle, settle_duty, duty)
@@ -479,7 +492,7 @@ def test_tone_amplitude(tmp_path, frequency, amplitude):
     path = tone_file(tmp_path / "tone.txt", frequency, amplitude, count=240)
     fit = fit_tone(periods_of(path), frequency, settle=100e-6)
     assert fit.lock
-    assert fit.amplitude_pts == pytest.approx(amplitude, rel=0.02)
+    assert fit.amplitude_pts == pytest.approx(amplitude, rel=0.005)
     assert fit.mean_pct == pytest.approx(40.0, abs=0.01)
     assert fit.phase_deg == pytest.approx(math.degrees(0.3), abs=0.5)
 
@@ -497,22 +510,20 @@ def test_tone_skips_settling(tmp_path):
     fit = fit_tone(periods_of(path), 2500.0, settle=settle + PERIOD)
     assert fit.lock
     assert fit.window.start[0] >= settle
-    assert fit.amplitude_pts == pytest.approx(3.7, rel=0.02)
+    assert fit.amplitude_pts == pytest.approx(3.7, rel=0.005)
 
     early = fit_tone(periods_of(path), 2500.0, settle=0.0)
     assert not early.lock and early.amplitude_pts is None
 
 
-def test_tone_split_at_period_boundary(tmp_path):
-    # above 50 % the second OUT pulse of each period runs into the next, so each
-    # per-period duty is the sum of two neighbouring lags and the fitted
-    # amplitude shrinks by cos(pi f T)
+def test_tone_above_a_quarter_period_lag(tmp_path):
+    # above 50 % the second OUT pulse of a window runs past the next LOCK edge
+    # but ends before the next Q1 edge, so the window keeps the whole pulse
     frequency, amplitude = 2500.0, 3.7
     path = tone_file(tmp_path / "tone.txt", frequency, amplitude, count=120, centre=55.0)
     fit = fit_tone(periods_of(path), frequency)
     assert fit.lock
-    expected = amplitude * math.cos(math.pi * frequency * PERIOD)
-    assert fit.amplitude_pts == pytest.approx(expected, rel=0.002)
+    assert fit.amplitude_pts == pytest.approx(amplitude, rel=0.002)
     assert fit.mean_pct == pytest.approx(55.0, abs=0.01)
 
 
@@ -541,7 +552,7 @@ def test_tone_command(tmp_path):
     path = tone_file(tmp_path / "tone.txt", 2500.0, 3.7)
     values = figures(run("tone", "--freq", 2500, path, "--settle", 50e-6))
     assert [name for name, _ in values] == ["locked", "mod_2500_pts"]
-    assert values[1][1] == pytest.approx(3.7, rel=0.02)
+    assert values[1][1] == pytest.approx(3.7, rel=0.005)
 
     named = figures(run("tone", "--freq", 2500, path, "--name", "mod_pts"))
     assert [name for name, _ in named] == ["locked", "mod_pts"]
@@ -553,8 +564,8 @@ def test_tone_pair(tmp_path, reverse):
     low = tone_file(tmp_path / "low.txt", 625.0, 1.5, count=120)
     cases = [(low, 625), (high, 2500)] if reverse else [(high, 2500), (low, 625)]
     values = dict(figures(run("tone", "--pair", *cases[0], *cases[1], "--settle", 100e-6)))
-    assert values["mod_2500_pts"] == pytest.approx(3.7, rel=0.02)
-    assert values["mod_625_pts"] == pytest.approx(1.5, rel=0.02)
+    assert values["mod_2500_pts"] == pytest.approx(3.7, rel=0.005)
+    assert values["mod_625_pts"] == pytest.approx(1.5, rel=0.005)
     expected = 20 * math.log10(3.7 / 1.5)
     assert values["selectivity_db"] == pytest.approx(-expected if reverse else expected,
                                                      abs=0.05)
@@ -577,8 +588,9 @@ def wake_file(path, cases, tail=20, glitch_at_ready=False):
     """Cases of (EN rise period, LOCK edges to READY, duty step at READY, EN high after READY).
 
     EN rises 0.3 period after the given LOCK edge, READY 100 ns after the counted
-    edge. READY falls 0.5 us after EN falls, inside the grace time. None as the
-    edge count leaves READY low, and None as the high time leaves EN high.
+    edge, and the duty step is in the first Q1 window after READY. READY falls
+    0.5 us after EN falls, inside the grace time. None as the edge count leaves
+    READY low, and None as the high time leaves EN high.
     """
     periods = max(start + (edges or 0) + 4 for start, edges, _, _ in cases) + tail
     lags = lags_for(FINAL_DUTY, periods)
@@ -592,7 +604,7 @@ def wake_file(path, cases, tail=20, glitch_at_ready=False):
             continue
         ready = lock_edge(start + edges) + 100e-9
         answer.append((ready, 1))
-        lags[start + edges + 1] += step / 200
+        lags[start + edges] += step / 200
         if glitch_at_ready:
             glitches.append(lock_edge(start + edges + 1) + 0.05 * PERIOD)
         if high is not None:
@@ -635,13 +647,14 @@ def test_wake_cases_in_order(tmp_path, reverse):
 
     values = figures(run("wake", path))
     assert [name for name, _ in values] == [
-        "locked", "ready_us", "ready_edges", "locked", "settle_pts",
+        "locked", "final_drift_pts", "ready_us", "ready_edges", "locked", "settle_pts",
         "ready_us", "ready_edges", "locked", "settle_pts", "ready_faults"]
-    assert values[1][1] == pytest.approx(expected[0][2] * 1e6, abs=1e-3)
-    assert values[4][1] == pytest.approx(expected[0][1], abs=0.01)
-    assert values[5][1] == pytest.approx(expected[1][2] * 1e6, abs=1e-3)
-    assert values[8][1] == pytest.approx(expected[1][1], abs=0.01)
-    assert values[9][1] == 0
+    assert abs(values[1][1]) < 1e-4
+    assert values[2][1] == pytest.approx(expected[0][2] * 1e6, abs=1e-3)
+    assert values[5][1] == pytest.approx(expected[0][1], abs=0.01)
+    assert values[6][1] == pytest.approx(expected[1][2] * 1e6, abs=1e-3)
+    assert values[9][1] == pytest.approx(expected[1][1], abs=0.01)
+    assert values[10][1] == 0
 
 
 @pytest.mark.parametrize("late, faults", [(1e-6, 0), (10e-6, 1)])
@@ -692,11 +705,13 @@ def test_unlocked_at_ready(tmp_path):
     assert wake.final.lock
     assert wake.cases[0].locked is False and wake.cases[0].settle_pts is None
     names = [name for name, _ in figures(run("wake", path))]
-    assert names == ["locked", "ready_us", "ready_edges", "locked", "ready_faults"]
+    assert names == ["locked", "final_drift_pts", "ready_us", "ready_edges", "locked",
+                     "ready_faults"]
 
 
-def test_enable_falls_before_settle_period_ends(tmp_path):
-    path = wake_file(tmp_path / "wake.txt", [(2, 28, 1.0, 50e-6), (40, 28, 1.0, None)])
+def test_enable_falls_before_settle_window_ends(tmp_path):
+    # the first Q1 window after READY ends 1.25 lock periods (38 us) after it
+    path = wake_file(tmp_path / "wake.txt", [(2, 28, 1.0, 30e-6), (40, 28, 1.0, None)])
     wake = wake_of(path)
     assert [case.settle_pts is None for case in wake.cases] == [True, False]
     assert any("no settle_pts" in note for note in wake.notes)
@@ -712,7 +727,7 @@ def test_wake_missing_column(tmp_path):
 # ------------------------------------------------------------------------------
 
 def two_tone_file(path, first, second, count):
-    middle = FIRST + (np.arange(count) + 0.5) * PERIOD
+    middle = window_mid(np.arange(count))
     duty = (45.0 + first[1] * np.sin(2 * math.pi * first[0] * middle + 0.3)
             + second[1] * np.sin(2 * math.pi * second[0] * middle - 1.1))
     signals, stop = channel(list(duty / 200))
@@ -727,8 +742,8 @@ def test_joint_fit_separates_tones(tmp_path, order):
     fits = fit_tones(periods_of(path), frequencies, settle=100e-6)
     found = {frequency: fit.amplitude_pts for frequency, fit in zip(frequencies, fits)}
     assert all(fit.lock for fit in fits)
-    assert found[2500.0] == pytest.approx(3.7, rel=0.02)
-    assert found[625.0] == pytest.approx(1.5, rel=0.03)
+    assert found[2500.0] == pytest.approx(3.7, rel=0.005)
+    assert found[625.0] == pytest.approx(1.5, rel=0.005)
 
     command = run("tone", "--joint", path, frequencies[0], frequencies[1], "--settle", 100e-6)
     values = dict(figures(command))

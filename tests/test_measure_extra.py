@@ -192,9 +192,14 @@ def test_edges_that_do_not_alternate():
 # Start-up settling
 # ------------------------------------------------------------------------------
 
+def q1_rise(k):
+    return FIRST + (k + 0.1) * PERIOD
+
+
 def startup_file(path, duties, run_at=1e-6, run_high=False, q2_glitch=()):
-    """Whole lock periods with the given duties (below 80 %); Q2 has an extra
-    short pulse in the listed periods."""
+    """Q1 windows from q1_rise(k) with the given duties (below 80 %), the last
+    cut by the end of the file; Q2 has an extra short pulse in the listed lock
+    periods."""
     count = len(duties)
     lock_rises = FIRST + np.arange(-1, count + 1) * PERIOD
     q1_rises = lock_rises + 0.1 * PERIOD
@@ -220,15 +225,16 @@ def test_settle_time_known(tmp_path):
     duties = [75, 20, 70, 43, 56, 46, 52, 50, 50, 50, 50, 50]
     path = startup_file(tmp_path / "a.txt", duties)
     settle = settle_of(path)
-    # period 4 (56 %) is the last outside 5 points; period 5 starts the good run
-    assert settle.time == pytest.approx(FIRST + 5 * PERIOD - 1e-6, abs=1e-9)
+    # window 4 (56 %) is the last outside 5 points; window 5 starts the good run
+    assert settle.time == pytest.approx(q1_rise(5) - 1e-6, abs=1e-9)
     assert settle.final_pct == pytest.approx(50, abs=0.01)
 
 
 def test_settle_time_counts_edges(tmp_path):
     duties = [50] * 12
+    # the extra Q2 edge is in lock period 6, which windows 5 and 6 overlap
     path = startup_file(tmp_path / "b.txt", duties, q2_glitch=(6,))
-    assert settle_of(path).time == pytest.approx(FIRST + 7 * PERIOD - 1e-6, abs=1e-9)
+    assert settle_of(path).time == pytest.approx(q1_rise(7) - 1e-6, abs=1e-9)
 
 
 def test_settle_time_unlocked_end(tmp_path):
@@ -244,11 +250,11 @@ def test_startup_command_takes_the_worst(tmp_path):
     for order in ((fast, slow, high), (slow, high, fast)):
         values = figures(run("startup", *order))
         worst = dict(values)["lock_us"]
-        assert worst == pytest.approx((FIRST + 4 * PERIOD - 1e-6) * 1e6, abs=1e-3)
+        assert worst == pytest.approx((q1_rise(4) - 1e-6) * 1e6, abs=1e-3)
         assert [name for name, _ in values][-2:] == ["lock_us", "unsettled"]
     # RUN high from the start: the time runs from the start of the file
     values = dict(figures(run("startup", high)))
-    assert values["state1_us"] == pytest.approx((FIRST + PERIOD) * 1e6, abs=1e-3)
+    assert values["state1_us"] == pytest.approx(q1_rise(1) * 1e6, abs=1e-3)
 
 
 def test_startup_unsettled_gives_a_lower_bound(tmp_path):
@@ -257,8 +263,8 @@ def test_startup_unsettled_gives_a_lower_bound(tmp_path):
     for order in ((good, unlocked), (unlocked, good)):
         values = figures(run("startup", *order))
         named = dict(values)
-        # the bound runs to the end of the last whole period, not to a settled time
-        assert named["lock_us"] == pytest.approx((FIRST + 12 * PERIOD - 1e-6) * 1e6, abs=1e-3)
+        # the bound runs to the end of the last whole window, not to a settled time
+        assert named["lock_us"] == pytest.approx((q1_rise(11) - 1e-6) * 1e6, abs=1e-3)
         assert named["unsettled"] == 1
     assert dict(figures(run("startup", good)))["unsettled"] == 0
 
