@@ -93,7 +93,7 @@ RULE           := ==============================================================
 TONE50_CORNERS := slow fast
 TONE50         := $(TONE50_CORNERS:%=sweep-tone50-%)
 
-.PHONY: tone sweep-tone50 $(TONE50)
+.PHONY: tone sweep-tone50 $(TONE50) speed
 
 # A figure printed as none, or not at all, fails the job.
 tone: all
@@ -137,19 +137,63 @@ $(TONE50): sweep-tone50-%: all
 
 SWEEP_CONFIG := benches/sweeps.toml
 
-sweep-%: all
+# $(call record_sim,CONFIG,BENCH-CORNER,RECORD): one signoff sim run, recorded
+define record_sim
 	@mkdir -p runs $(BUILD)/jobs
-	@bench=$$(echo $* | sed 's/-[^-]*$$//'); corner=$$(echo $* | sed 's/.*-//'); \
-	 command="signoff sim $(SWEEP_CONFIG) $$bench --corner $$corner --samples 0 --out $(BUILD)/signoff/sweep_$*"; \
+	@bench=$$(echo $(2) | sed 's/-[^-]*$$//'); corner=$$(echo $(2) | sed 's/.*-//'); \
+	 record=$(3); \
+	 command="signoff sim $(1) $$bench --corner $$corner --samples 0 --out $(BUILD)/signoff/sweep_$(2)"; \
 	 echo "$$command"; \
-	 $$command > $(BUILD)/jobs/sweep_$*.log 2>&1; status=$$?; \
+	 $$command > $(BUILD)/jobs/sweep_$(2).log 2>&1; status=$$?; \
 	 { echo "# $(RULE)"; \
-	   echo "# $${bench}_$$corner.txt   $$bench bench at the $$corner corner, written by make sweep-$*"; \
+	   echo "# $$(basename $$record)   $$bench bench at the $$corner corner, written by make $@"; \
 	   echo "# $(RULE)"; \
 	   echo; \
 	   echo "$$command"; \
 	   echo; \
-	   cat $(BUILD)/jobs/sweep_$*.log; \
+	   cat $(BUILD)/jobs/sweep_$(2).log; \
 	   echo; \
-	   echo "exit status $$status"; } > runs/$${bench}_$$corner.txt; \
-	 tail -n 4 runs/$${bench}_$$corner.txt
+	   echo "exit status $$status"; } > $$record; \
+	 tail -n 4 $$record
+endef
+
+sweep-%: all
+	$(call record_sim,$(SWEEP_CONFIG),$*,runs/$$bench"_"$$corner.txt)
+
+# ------------------------------------------------------------------------------
+# Crossed corners: each block's shortest bench, recorded in runs/crossed/
+# ------------------------------------------------------------------------------
+# A failed run is recorded like a passed one, and the next case runs.
+
+CROSSED_CONFIG  := benches/crossed.toml
+CROSSED_CORNERS := ss_high ff_low ff_capw ss_capb
+CROSSED_BENCHES := gm_gain xorpd_duty xorpd_iso aon_seq aon_wake
+CROSSED         := $(foreach b,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=crossed-$(b)-%))
+
+.PHONY: crossed $(CROSSED)
+
+crossed: $(CROSSED)
+
+$(CROSSED): crossed-%: all
+	@mkdir -p runs/crossed
+	$(call record_sim,$(CROSSED_CONFIG),$*,runs/crossed/$$bench"_"$$corner.txt)
+
+# ------------------------------------------------------------------------------
+# CPU cost of a lock period, recorded in runs/speed.txt
+# ------------------------------------------------------------------------------
+# The core deck (static) and the whole macro (power) at every corner, full
+# length, then the projected CPU total of signoff/tobilo.toml.
+
+speed: all
+	@mkdir -p runs $(BUILD)/jobs
+	@$(PYTHON) benches/speed.py --config signoff/tobilo.toml > $(BUILD)/jobs/speed.log 2>&1; status=$$?; \
+	 { echo "# $(RULE)"; \
+	   echo "# speed.txt   CPU seconds per lock period, written by make speed"; \
+	   echo "# $(RULE)"; \
+	   echo; \
+	   echo "$(PYTHON) benches/speed.py --config signoff/tobilo.toml  ($$(date -u +%Y-%m-%d), $$(nproc) cores)"; \
+	   echo; \
+	   cat $(BUILD)/jobs/speed.log; \
+	   echo; \
+	   echo "exit status $$status"; } > runs/speed.txt; \
+	 cat runs/speed.txt

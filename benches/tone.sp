@@ -33,14 +33,15 @@ rt3 t30 t3 10k
 
 * ------------------------------------------------------------------------------
 * Run: wake-up, READY about 0.89 ms after EN, then one 2.5 kHz period from
-* 0.93 ms to the last whole lock period before 1.35 ms. The two-tone run with
+* 0.93 ms to the last Q1 edge before 1.39 ms, so that
+* the Q1-aligned windows still hold a whole tone period. The two-tone run with
 * 625 Hz (tone_pair.sp) is 1.2 ms longer and runs outside CI.
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
 save v(lock) v(xdut.xcore.q1) v(xdut.xcore.q2) v(out) v(ready) v(vdd)
-tran 0.5u 1.35m 0 100n
+tran 0.5u 1.39m 0 100n
 let q1 = v(xdut.xcore.q1)
 let q2 = v(xdut.xcore.q2)
 wrdata tone.txt v(lock) q1 q2 v(out)

@@ -1,0 +1,59 @@
+Simulator stops at IREF and EN_B
+================================
+
+1. Case
+-------
+
+With transient options looser than the sign-off set (gear, reltol 1e-4,
+abstol 1e-12, vntol 1e-6, chgtol 1e-18, max step 100 ns), the core deck
+stops with "timestep too small, trouble with node IREF" and the whole-macro
+decks with "trouble with node EN_B". At chgtol 1e-14 and reltol 1e-3 a core
+lock period costs about a fifth of its sign-off cost, so the looser set was
+worth a search for the devices that carry the stops.
+
+2. Cause
+--------
+
+The named node does not locate the failure. IREF is the first node of the
+core netlist in ngspice's order, and EN_B the first of the macro netlist;
+the stop names whichever node heads the list once every node fails its
+convergence test. Printing the Newton iterates of a failing step shows the
+whole circuit diverging at once, a few hundred picoseconds after a
+comparator edge of an oscillator. After a failed attempt the simulator
+retries from the diverged iterate with a shorter step, and the kit's PSP
+devices (OSDI) carry no voltage limiting, so the retry never returns to
+the last converged point and the step shrinks to the minimum.
+
+Scratch runs on the schematic (decks under build/, not kept) tried, each
+alone, with the looser options:
+
+- the PMOS gate current and GIDL switched off on the IREF line, a gate
+  resistance on every device, 1 fF on every node, rshunt, KLU, pivrel,
+  trapezoidal and first-order integration, trtol, vntol and itl4 up to 5000;
+- antenna diodes on the comparator inputs, and starved and unstarved logic
+  after the comparators;
+- three copies of ILO1 alone on an ideal bias, with no bias cell, sequencer
+  or header at all.
+
+None of them removed the stops, and the three-ILO1 deck stops at tt, slow
+and fast. The rate is near one stop in a hundred comparator edges. The
+stops are therefore a property of the comparator edge with these models and
+options, not of one device on the IREF line or of the header gate.
+
+3. Fix
+------
+
+The sign-off options stay as they are and the decks keep their 100 ns
+maximum step. On the three-ILO1 deck the options gear, reltol 1e-4,
+abstol 1e-12, vntol 1e-6 and chgtol 1e-18 ran with no stop at tt, slow and
+fast with a maximum step of 200 ns; a maximum step of 0.5 us, or abstol
+1e-11, brought the stops back. They cost about 300 accepted time points a
+comparator edge, so a core lock period costs about 40 s of CPU and a
+whole-macro period about 110 s at tt (make speed, runs/speed.txt). The
+targets of 5 s and 12 s are not met, and the tone, wake, static and
+mismatch benches cannot all run in CI at this cost. The kit's model cards
+were never changed.
+
+The header-turn-on stops of the whole macro at slow and fast (tone bench,
+38.1 us and 6.9 us, sign-off options) are a second, separate case. They are
+open, with the tone and wake rows at those corners, on the pending list.
