@@ -47,6 +47,19 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/xschem/$*.log)"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout of ilo_bp
+# ------------------------------------------------------------------------------
+
+.PHONY: layout
+
+layout: $(BUILD)/gds/ilo_bp.gds
+
+$(BUILD)/gds/ilo_bp.gds: layout/ilo_bp.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd gds=$@
+
+# ------------------------------------------------------------------------------
 # Wake sequencer
 # ------------------------------------------------------------------------------
 
