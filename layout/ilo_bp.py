@@ -167,6 +167,9 @@ BLOCK_GAP = 1.2       # between blocks
 BAND_GAP  = 2.6       # lowest band line to the array's capacitors
 ZONE      = 5.0       # links between the tiers, left of everything
 
+# links: x in the zone; VDDA on Metal2, VSS on Metal1, VCASP and VBP on Metal3
+LINKS = {"VDDA": 0.5, "VSS": 1.5, "VCASP": 2.5, "VBP": 3.3}
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -421,7 +424,7 @@ def build_tier(index, blocks):
     rows = {k: new_row(k, ly.create_cell(f"tier{index}_{k}"), devs) for k in "np"}
     centre = place_blocks(rows, blocks)
     rows["n"]["terms"].append(("VSS", ZONE - 0.2, "tie"))
-    return dict(cell=cell, rows=rows, centre=centre, dx=-centre,
+    return dict(cell=cell, rows=rows, centre=centre, dx=snap(-centre),
                 x_end=max(r["x"] for r in rows.values()) + 1.0)
 
 
@@ -439,7 +442,7 @@ def draw_tier(t, x_left, lands):
         for net, x, tag in row["terms"]:
             (band if net in BAND else main).setdefault(net, []).append((x, kind, tag))
     band.setdefault("VSS", []).append((ZONE - 0.2, "n", "tie"))
-    links = {"VBP": x_left + 3.3, "VCASP": x_left + 2.5}
+    links = {net: x_left + LINKS[net] for net in ("VBP", "VCASP")}
     xs = {n: [p[0] for p in v] + ([links[n]] if n in links else []) for n, v in main.items()}
     spans, line, n_lines = assign_lines(xs, BIAS)
     first = GATE_UP + 1.0
@@ -537,8 +540,8 @@ for t in (above, below):
 # tier positions: each band ends BAND_GAP short of the array's capacitors
 cap_top = max(cell_centre(r, c)[1] + caps[n][0] / 2 for r, row in enumerate(grid) for c, n in enumerate(row) if n != ".")
 cap_bottom = min(cell_centre(r, c)[1] - caps[n][0] / 2 for r, row in enumerate(grid) for c, n in enumerate(row) if n != ".")
-above["y"] = cap_top + BAND_GAP - above["band_bottom"]
-below["y"] = cap_bottom - BAND_GAP + below["band_bottom"]
+above["y"] = snap(cap_top + BAND_GAP - above["band_bottom"])
+below["y"] = snap(cap_bottom - BAND_GAP + below["band_bottom"])
 top.insert(pya.DCellInstArray(above["cell"].cell_index(),
                               pya.DTrans(pya.DVector(snap(above["dx"]), snap(above["y"])))))
 top.insert(pya.DCellInstArray(below["cell"].cell_index(),
@@ -590,16 +593,15 @@ for c in (0, ring - 1):
 # Links between the tiers, left of everything
 # ------------------------------------------------------------------------------
 
-links = [("Metal2", 0.5, "rail_p", 1), ("Metal1", 1.5, "rail_n", 0),
-         ("Metal3", 2.5, "vcasp", 2), ("Metal3", 3.3, "vbp", 2)]
-for metal, offset, key, low in links:
-    x = x_left + offset
+for net, metal, key in (("VDDA", "Metal2", "rail_p"), ("VSS", "Metal1", "rail_n"),
+                        ("VCASP", "Metal3", "vcasp"), ("VBP", "Metal3", "vbp")):
+    x = x_left + LINKS[net]
     y1, y2 = to_top(above, above[key]), to_top(below, below[key])
-    rect(metal, x - (0.3 if metal == "Metal1" else 0.15), y2 - 0.3, x + (0.3 if metal == "Metal1" else 0.15), y1 + 0.3)
-    for y in (y1, y2):
-        if low == 1:
-            square("Via1", x, y, 0.19)
-            rect("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    half = 0.3 if metal == "Metal1" else 0.15
+    rect(metal, x - half, y2 - 0.3, x + half, y1 + 0.3)
+    if metal == "Metal2":
+        square("Via1", x, y1, 0.19)
+        square("Via1", x, y2, 0.19)
 
 # supply labels
 y = to_top(above, above["rail_n"])
