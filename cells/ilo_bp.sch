@@ -144,11 +144,11 @@ T {C_L, 434 fF of a 510 fF node} 820 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CLB model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l77 lab=CLB}
 C {lab_pin.sym} 1000 -170 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CIA model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CIA model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l79 lab=CIA}
 C {lab_pin.sym} 800 30 0 1 {name=l80 lab=VSS}
-T {C_INJ, 138 fF for r = 0.27} 820 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CIB model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
+T {C_INJ, 123 fF for r = 0.27} 820 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CIB model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l81 lab=CIB}
 C {lab_pin.sym} 1000 30 0 1 {name=l82 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CLRA model=cap_cmim w=18.1e-6 l=18.1e-6 m=1 spiceprefix=X}
@@ -158,26 +158,3 @@ T {replica node 19/17 of an ILO2 side at equal current} 820 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CLRB model=cap_cmim w=18.1e-6 l=18.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 1 {name=l85 lab=CLRB}
 C {lab_pin.sym} 1000 230 0 1 {name=l86 lab=VSS}
-T {estimated wire loads} 800 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 470 0 1 {name=l87 lab=CLA}
-C {lab_pin.sym} 800 530 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 470 0 1 {name=l89 lab=CLB}
-C {lab_pin.sym} 900 530 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 1 {name=l91 lab=CLRA}
-C {lab_pin.sym} 1000 530 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1100 470 0 1 {name=l93 lab=CLRB}
-C {lab_pin.sym} 1100 530 0 1 {name=l94 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 470 0 1 {name=l95 lab=Q}
-C {lab_pin.sym} 1200 530 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 470 0 1 {name=l97 lab=TRA}
-C {lab_pin.sym} 1300 530 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 1 {name=l99 lab=TRB}
-C {lab_pin.sym} 1400 530 0 1 {name=l100 lab=VSS}
-T {CL 3 fF each, Q 10 fF, trip lines 5 fF to the bias cell} 820 560 0 0 0.2 0.2 {}

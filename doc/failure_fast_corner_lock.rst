@@ -40,7 +40,7 @@ with the loop node steady, ILO1's own net charging current (its master
 minus the transconductor's sink) or its node capacitance does not follow
 the replica at this corner. The centring loop sets the unit current from
 the replica, which is an ILO2 side; ILO1 differs in C_INJ (12.4 um square
-against 9.6 um) and in the transconductor's sink. Which of these moves at
+against the 9.6 um of these runs) and in the transconductor's sink. Which of these moves at
 fast has not been simulated apart yet.
 
 4. Next step

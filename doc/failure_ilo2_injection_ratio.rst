@@ -40,15 +40,31 @@ that does not scale with 1/I is taken out.
 3. Fix
 ------
 
-Open, as it is a change of the schematic. Scaled from the figures above,
-either of these should bring r to about 0.27 at tt and slow and 0.26 at fast
-on the drawn layout, which adds 19 fF of wiring to each C_L node and 8 fF to
-each C_INJ node. Neither has been simulated.
+C_INJ (CIA and CIB) is now 9.0 um square, 123 fF with its edge, in both the
+schematic and the layout script's capacitor table. It keeps its place in the
+common-centroid row, and C_L, the replica's C_L and the dummies are
+unchanged. The schematic no longer carries estimated wire loads, because the
+drawn wiring is in the extracted netlist.
 
-- C_INJ of 9.0 um square (123 fF), C_L and the replica unchanged.
-- A 6.4 um square unit (62.5 fF) that also tiles the array: C_L of 7 units
-  (437 fF), C_INJ of 2 units (125 fF) and the replica's C_L of 8 units
-  (500 fF, 1.2 % above today's, so the replica's 19/17 needs a check).
+Of the two sizings scaled from the figures above, this one was chosen
+because it changes one capacitor pair only. A 6.4 um square unit (62.5 fF)
+would also tile the array, with C_L of 7 units, C_INJ of 2 and the replica's
+C_L of 8, but that moves the replica's C_L by 1.2 % and so its 19/17.
 
-Today's sizes (17, 9.6 and 18.1 um squares) do not tile. A 9.6 um unit with
-C_L of three units and C_INJ of one would tile, but gives r near 0.31.
+The table below gives r of sides A and B in the ilo_bp_ratio bench. The
+extracted figures are from signoff run signoff/ilo_bp.toml (extracted view,
+C only), the schematic ones from signoff sim of the same bench with
+--schematic.
+
++--------+----------------------+----------------------+
+| Corner | Schematic, A and B   | Extracted, A and B   |
++========+======================+======================+
+| tt     | 0.266, 0.267         | 0.268, 0.270         |
++--------+----------------------+----------------------+
+| slow   | 0.268, 0.268         | 0.270, 0.271         |
++--------+----------------------+----------------------+
+| fast   | 0.258, 0.258         | 0.258, 0.260         |
++--------+----------------------+----------------------+
+
+Every figure is inside 0.24 to 0.30. The same run passes DRC, LVS and the
+extraction, and its planted C_INJ landing fault is caught by LVS.

@@ -64,7 +64,8 @@ wiring capacitance in fF:
 | CA of ILO2 A, B, replica A, B | 4.49, 4.13, 4.00, 3.74        |
 +-------------------------------+-------------------------------+
 
-In the ilo_bp_ratio bench on this layout (signoff sim, extracted), the
-free-running half periods at tt are 15.58 us (side A) and 15.51 us (side B),
-and r reads 0.303 and 0.304; at fast, 0.290 and 0.293. The 0.4 % left
-between the sides has not been traced; their CA nodes differ by 0.4 fF.
+In the ilo_bp_ratio bench on this layout, with C_INJ still 9.6 um square
+(signoff sim, extracted), the free-running half periods at tt are 15.58 us
+(side A) and 15.51 us (side B), and r reads 0.303 and 0.304; at fast, 0.290
+and 0.293. The 0.4 % left between the sides has not been traced; their CA
+nodes differ by 0.4 fF.

@@ -125,8 +125,8 @@ CV    20    VS
 CVR   20    VSR
 CLA   17    CLA
 CLB   17    CLB
-CIA   9.6   CIA
-CIB   9.6   CIB
+CIA   9.0   CIA
+CIB   9.0   CIB
 CLRA  18.1  CLRA
 CLRB  18.1  CLRB
 D     18.1  VSS
