@@ -91,6 +91,8 @@ crdy   ready  0  100f
 .meas tran vdda_min  min v(vdda) from={tw} to={tw + 2*tl}
 .meas tran vddd_avg  avg v(vddd) from={tw} to={tw + 2*tl}
 .meas tran vddd_min  min v(vddd) from={tlk + 2*tl} to={tlk + 30*tl + 1u}
+.meas tran idd_peak  min i(vdd) from={ten} to={ten + 10u}
+.meas tran inrush_ua       param='-idd_peak * 1e6'
 .meas tran vdda_drop_mv    param='(vdd - vdda_avg) * 1e3'
 .meas tran vdda_dip_mv     param='(vdd - vdda_min) * 1e3'
 .meas tran vddd_drop_mv    param='(vdd - vddd_avg) * 1e3'
