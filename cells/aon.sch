@@ -84,7 +84,7 @@ C {lab_pin.sym} 520 780 0 1 {name=l304 lab=hgate}
 C {lab_pin.sym} 480 810 0 0 {name=l305 lab=EN}
 C {lab_pin.sym} 520 840 0 1 {name=l306 lab=hgate_n}
 C {lab_pin.sym} 520 810 0 1 {name=l307 lab=VSS}
-T {long stack sets the gate pull-down current} 640 800 0 0 0.18 0.18 {}
+T {long stack sets the gate pull-down current, 0.9 nA off at fast} 640 800 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 0 {name=MHGN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 890 0 1 {name=l308 lab=hgate_n}
 C {lab_pin.sym} 480 920 0 0 {name=l309 lab=EN}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 520 920 0 1 {name=l311 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 1040 0 0 {name=CMA model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1010 0 0 {name=l312 lab=hgate}
 C {lab_pin.sym} 500 1070 0 0 {name=l313 lab=VDDA}
-T {Miller cap: VDDA slews at the pull-down current over 0.5 pF} 540 1030 0 0 0.18 0.18 {}
+T {Miller cap, VDDA slews at the pull-down current over 0.5 pF} 540 1030 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1160 0 0 {name=MPDA l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1130 0 1 {name=l314 lab=VDDA}
 C {lab_pin.sym} 480 1160 0 0 {name=l315 lab=enb}
 C {lab_pin.sym} 520 1190 0 1 {name=l316 lab=VSS}
 C {lab_pin.sym} 520 1160 0 1 {name=l317 lab=VSS}
-T {holds VDDA at VSS in power-down, off once EN rises} 640 1150 0 0 0.18 0.18 {}
+T {holds VDDA at VSS in power-down, gate leaks 1.7 nA at fast} 640 1150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1270 0 0 {name=MPDD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1240 0 1 {name=l318 lab=VDDD}
 C {lab_pin.sym} 480 1270 0 0 {name=l319 lab=enb}

@@ -56,7 +56,9 @@ slews at that current over 0.5 pF and the header current stays at the
 decoupling charge rate. The rail pull-downs are gated by EN_B, so they turn
 off before the headers start to conduct and are off while the macro is
 listening. In power-down they carry only the headers' off current, which
-the supply delivers in any case.
+the supply delivers in any case. Their gates, held at VDD in power-down,
+carry tunnelling current, 1.7 nA each at fast, and the off NMOS stack on the
+header gate leaks 0.9 nA at fast.
 
 4. Evidence
 -----------
@@ -70,14 +72,14 @@ Corner  Old cell                New cell
 ======  ======================  =====================================
 fast    stop at 6.92 us, EN_B   102 us reached, VDDA 1.312 V at 101 us
 slow    stop at 38.09 us, EN_B  stop at 35.53 us, EN_B (core start)
-tt      not run                 see the listening-power note below
+tt      not run                 102 us reached, VDDA 1.200 V at 101 us
 ======  ======================  =====================================
 
 The always-on cell alone (2 pF and 6 MOhm on VDDA, 6 MOhm on VDDD, EN at
 5 us) gives the turn-on figures in the next table.
 
 ======  ===============  ==================  ================
-Corner  VDDA 10 to 90 %  VDDA at VDD - 10 %  Peak VDD current
+Corner  VDDA 10 to 90 %  EN to VDDA at 90 %  Peak VDD current
 ======  ===============  ==================  ================
 fast    0.27 us          0.43 us             93 uA
 tt      0.33 us          0.53 us             76 uA
@@ -86,6 +88,24 @@ slow    0.45 us          0.74 us             55 uA
 
 With the old cell the peak supply current at turn-on in the cut
 listening-power deck was 285 uA at fast and 150 uA at slow.
+
+The always-on cell's power-down current (always-on power-down bench, lock
+clock running, schematic) is given in the next table. The old-cell figure
+is an earlier run of the same bench on the same netlist.
+
+======  ========  ========
+Corner  Old cell  New cell
+======  ========  ========
+fast    6.80 nA   11.07 nA
+tt      not run   0.96 nA
+slow    not run   0.12 nA
+======  ========  ========
+
+Pull-downs of minimum size (0.15u/0.13u) brought the fast figure to
+7.77 nA, but the cut tone deck then stopped again at fast, at 5.73 us,
+node EN_B. The stop still moves with small changes that do not touch the
+turn-on itself, so the pass at fast is not yet robust, and the larger
+pull-downs are kept because they are the size that ran.
 
 5. Open
 -------
