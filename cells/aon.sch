@@ -54,13 +54,13 @@ T {fast clear when EN falls} 140 430 0 0 0.18 0.18 {}
 T {Power headers and decoupling} -40 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MHA l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} -20 700 0 0 {name=l22 lab=hgate}
+C {lab_pin.sym} -20 700 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 20 730 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 20 700 0 1 {name=l24 lab=VDD}
-T {4 kOhm when on, 0.3 nA off at fast} 140 690 0 0 0.18 0.18 {}
+T {4 kOhm and 0.35 us turn-on at slow, 0.3 nA off at fast} 140 690 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 810 0 0 {name=MHD l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 780 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} -20 810 0 0 {name=l26 lab=hgate}
+C {lab_pin.sym} -20 810 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 20 840 0 1 {name=l27 lab=VDDD}
 C {lab_pin.sym} 20 810 0 1 {name=l28 lab=VDD}
 T {same as MHA} 140 800 0 0 0.18 0.18 {}
@@ -72,40 +72,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CDD model=cap_cmim w=58e-6 l=58e-6 m
 C {lab_pin.sym} 0 1130 0 0 {name=l31 lab=VDDD}
 C {lab_pin.sym} 0 1190 0 0 {name=l32 lab=VSS}
 T {5 pF, the sequencer clock edge dips VDDD 41 mV at typical} 40 1150 0 0 0.18 0.18 {}
-T {Header gate slew and rail pull-downs} 460 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=MHGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 670 0 1 {name=l300 lab=VDD}
-C {lab_pin.sym} 480 700 0 0 {name=l301 lab=EN}
-C {lab_pin.sym} 520 730 0 1 {name=l302 lab=hgate}
-C {lab_pin.sym} 520 700 0 1 {name=l303 lab=VDD}
-T {headers off at once when EN falls} 640 690 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 810 0 0 {name=MHGN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 780 0 1 {name=l304 lab=hgate}
-C {lab_pin.sym} 480 810 0 0 {name=l305 lab=EN}
-C {lab_pin.sym} 520 840 0 1 {name=l306 lab=hgate_n}
-C {lab_pin.sym} 520 810 0 1 {name=l307 lab=VSS}
-T {long stack sets the gate pull-down current, 0.9 nA off at fast} 640 800 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 0 {name=MHGN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 890 0 1 {name=l308 lab=hgate_n}
-C {lab_pin.sym} 480 920 0 0 {name=l309 lab=EN}
-C {lab_pin.sym} 520 950 0 1 {name=l310 lab=VSS}
-C {lab_pin.sym} 520 920 0 1 {name=l311 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 1040 0 0 {name=CMA model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1010 0 0 {name=l312 lab=hgate}
-C {lab_pin.sym} 500 1070 0 0 {name=l313 lab=VDDA}
-T {Miller cap, VDDA slews at the pull-down current over 0.5 pF} 540 1030 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1160 0 0 {name=MPDA l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1130 0 1 {name=l314 lab=VDDA}
-C {lab_pin.sym} 480 1160 0 0 {name=l315 lab=enb}
-C {lab_pin.sym} 520 1190 0 1 {name=l316 lab=VSS}
-C {lab_pin.sym} 520 1160 0 1 {name=l317 lab=VSS}
-T {holds VDDA at VSS in power-down, gate leaks 1.7 nA at fast} 640 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1270 0 0 {name=MPDD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1240 0 1 {name=l318 lab=VDDD}
-C {lab_pin.sym} 480 1270 0 0 {name=l319 lab=enb}
-C {lab_pin.sym} 520 1300 0 1 {name=l320 lab=VSS}
-C {lab_pin.sym} 520 1270 0 1 {name=l321 lab=VSS}
-T {same for VDDD} 640 1260 0 0 0.18 0.18 {}
 T {Lock clock gate} 860 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLKP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=VDD}

@@ -1,45 +1,43 @@
-Simulator stops at header turn-on and core start
-================================================
+Simulator stops after header turn-on, slewed-header attempt
+===========================================================
 
 1. Case
 -------
 
-The whole-macro tone deck, cut to 100 us after EN (EN at 2 us, sign-off
-transient options, schematic), stopped with "timestep too small" at node
-EN_B of the always-on cell: at fast (ff, 1.32 V, 70 C) at 6.92 us and at
-slow (ss, 1.08 V, 0 C) at 38.09 us. EN_B drove the gates of both headers
-(2u/0.5u each), so when EN rose the headers switched fully on within
-nanoseconds and charged the 15 pF of decoupling from the always-on supply.
-While the headers were off, VDDA and VDDD had no defined level and floated
-below ground.
+The whole-macro decks stop with "timestep too small" at node EN_B of the
+always-on cell at slow and fast. EN_B drives the gates of both headers
+(2u/0.5u each), so when EN rises the headers switch fully on within
+nanoseconds and charge the 15 pF of decoupling from the always-on supply.
+In the tone deck cut to 100 us after EN (EN at 2 us, sign-off transient
+options, schematic) the stop is at 6.92 us at fast (ff, 1.32 V, 70 C) and
+at 38.09 us at slow (ss, 1.08 V, 0 C).
 
-2. Cause
---------
+2. What was seen
+----------------
 
-Two parts of the cell left the rails undefined or hard driven:
+None of the stops falls within the turn-on itself, which ends 0.3 to 0.7 us
+after EN. The stop at fast comes about 5 us after EN, while the core's bias
+settles, and the stop at slow comes at the second lock edge, where EN_SYNC
+and RUN start the core.
 
-- In power-down nothing held VDDA or VDDD. The 5 nA drawn from the IREF pin
-  flows through the bias cell's diode-connected PMOS from VDDA, so the rail
-  was pulled below ground until junctions conducted.
-- At turn-on the header gate fell as fast as EN_B, and the rails rose at the
-  full header current (a few hundred microamperes, limited only by about
-  4 kOhm).
+In power-down the 5 nA drawn from the IREF pin flows through the bias
+cell's diode-connected PMOS from VDDA, which is off, so IREF sits at
+-0.16 V to -0.31 V and VDDA slightly below ground (-30 mV at fast) in the
+tone deck's initial state. At slow the operating point of that state does
+not converge (gmin and source stepping both fail) and ngspice starts from a
+transient operating point.
 
-The stop at fast comes from the second part. The stop at slow is at the
-second lock edge (35 to 38 us), where EN_SYNC and RUN start the core, and
-at slow the deck's operating point with EN low does not converge (gmin and
-source stepping both fail, and ngspice starts from a transient operating
-point). The same cut deck built from the listening-power deck, where VDD
-and the IREF current ramp up from zero over 10 us, passed 100 us after EN
-at slow and fast with the old cell.
+The listening-power deck ramps VDD and the IREF current from zero over
+10 us and raises EN at 15 us. Cut to 100 us after EN, it ran to the end at
+slow and fast with the present cell. Its peak supply current at turn-on was
+285 uA at fast and 150 uA at slow.
 
-3. Fix
-------
+3. Attempt
+----------
 
-The headers get their own gate node, with a slew-limited drive, and each
-rail is held at VSS in power-down.
-
-The following devices are placed in the always-on cell.
+The headers were given their own gate node with a slew-limited drive, and
+each rail was held at VSS in power-down. The devices tried are listed in
+the next table.
 
 =========  ===================  ==============================================
 Device     Size                 Purpose
@@ -52,65 +50,58 @@ MPDD       0.3u/1u NMOS         holds VDDD at VSS while EN_B is high
 =========  ===================  ==============================================
 
 While VDDA rises, the gate pull-down current flows through CMA, so the rail
-slews at that current over 0.5 pF and the header current stays at the
-decoupling charge rate. The rail pull-downs are gated by EN_B, so they turn
-off before the headers start to conduct and are off while the macro is
-listening. In power-down they carry only the headers' off current, which
-the supply delivers in any case. Their gates, held at VDD in power-down,
-carry tunnelling current, 1.7 nA each at fast, and the off NMOS stack on the
-header gate leaks 0.9 nA at fast.
+slews at that current over 0.5 pF. The rail pull-downs are gated by EN_B,
+so they turn off before the headers conduct.
 
 4. Evidence
 -----------
 
-Runs with signoff sim on the schematic, sign-off options unchanged, in
-build/h-aon-runs (not kept). The cut tone deck is the tone deck run to
-102 us. The table below gives the time reached.
+Every run below used signoff sim on the schematic with the sign-off options
+unchanged. The cut decks ran in a scratch folder and are not kept. The
+next table gives the time reached in each deck.
 
-======  ======================  =====================================
-Corner  Old cell                New cell
-======  ======================  =====================================
-fast    stop at 6.92 us, EN_B   102 us reached, VDDA 1.312 V at 101 us
-slow    stop at 38.09 us, EN_B  stop at 35.53 us, EN_B (core start)
-tt      not run                 102 us reached, VDDA 1.200 V at 101 us
-======  ======================  =====================================
+==========================  ======  ========================  ========================
+Deck                        Corner  Present cell              Slewed headers
+==========================  ======  ========================  ========================
+tone, cut to 102 us         fast    stop at 6.92 us           end reached
+tone, cut to 102 us         slow    stop at 38.09 us          stop at 35.53 us
+tone, cut to 102 us         tt      not run                   end reached
+listening power, cut        fast    end reached (115 us)      stop at 23.18 us
+listening power, cut        slow    end reached (115 us)      stop at 64.04 us
+listening power, cut        tt      not run                   end reached (115 us)
+power-down, cut to 60 us    fast    end reached               stop at 23.18 us
+always-on wake bench        fast    met (recorded earlier)    met, READY 3.59 ns
+always-on wake bench        slow    stop at 96.6 us, EN       stop at 66.04 us, EN
+always-on wake bench        tt      met, READY 4.36 ns        met, READY 4.36 ns
+==========================  ======  ========================  ========================
 
-The always-on cell alone (2 pF and 6 MOhm on VDDA, 6 MOhm on VDDD, EN at
-5 us) gives the turn-on figures in the next table.
+Every stop in the table names EN_B, except the always-on wake bench at
+slow, which names EN. Minimum-size rail pull-downs (0.15u/0.13u) moved the
+stop of the cut tone deck at fast back to 5.73 us, and the slewed headers
+without any rail pull-down stopped the cut power-down deck at fast at
+22.41 us.
 
-======  ===============  ==================  ================
-Corner  VDDA 10 to 90 %  EN to VDDA at 90 %  Peak VDD current
-======  ===============  ==================  ================
-fast    0.27 us          0.43 us             93 uA
-tt      0.33 us          0.53 us             76 uA
-slow    0.45 us          0.74 us             55 uA
-======  ===============  ==================  ================
+The slewed headers met their own aim. With the always-on cell alone (2 pF
+and 6 MOhm on VDDA, EN at 5 us) VDDA rose from 10 % to 90 % in 0.27 us at
+fast, 0.33 us at tt and 0.45 us at slow, with a peak supply current of
+93 uA, 76 uA and 55 uA. In the always-on wake bench the peak was 104 uA at
+fast and 76 uA at tt, and in the cut listening-power deck 72 uA at tt.
 
-With the old cell the peak supply current at turn-on in the cut
-listening-power deck was 285 uA at fast and 150 uA at slow.
+The always-on power-down bench gave 11.07 nA at fast for the cell with the
+slewed headers, against 6.80 nA for the present cell. The rail pull-downs
+account for most of the rise, because their gates, held at VDD in
+power-down, carry 1.7 nA each at fast. The off NMOS stack on the header
+gate leaks 0.9 nA at fast.
 
-The always-on cell's power-down current (always-on power-down bench, lock
-clock running, schematic) is given in the next table. The old-cell figure
-is an earlier run of the same bench on the same netlist.
+5. Status
+---------
 
-======  ========  ========
-Corner  Old cell  New cell
-======  ========  ========
-fast    6.80 nA   11.07 nA
-tt      not run   0.96 nA
-slow    not run   0.12 nA
-======  ========  ========
-
-Pull-downs of minimum size (0.15u/0.13u) brought the fast figure to
-7.77 nA, but the cut tone deck then stopped again at fast, at 5.73 us,
-node EN_B. The stop still moves with small changes that do not touch the
-turn-on itself, so the pass at fast is not yet robust, and the larger
-pull-downs are kept because they are the size that ran.
-
-5. Open
--------
-
-The tone deck at slow still stops at the core start, so the rows that it
-measures at slow stay pending. The next step is a defined state of the
-IREF pin in power-down, or a tone deck that ramps VDD and IREF as the
-listening-power deck does.
+The slewed headers are not kept. They cut the inrush by a factor of about
+three, but the stops only moved, and the power-down deck at fast, the bench
+of the power-down current row, would stop at 23 us where it now runs. The
+stop follows small changes of the circuit that do not touch the turn-on,
+as in the comparator convergence note (section 5) and the header gate note
+(section 4), so the cause still lies in the simulator's iteration after
+turn-on rather than in the inrush. A defined IREF level in power-down, so
+that the initial state has an operating point at slow, is the next thing to
+try.
