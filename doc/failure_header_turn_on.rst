@@ -70,7 +70,7 @@ listening power, cut        fast    end reached (115 us)      stop at 23.18 us
 listening power, cut        slow    end reached (115 us)      stop at 64.04 us
 listening power, cut        tt      not run                   end reached (115 us)
 power-down, cut to 60 us    fast    end reached               stop at 23.18 us
-always-on wake bench        fast    met (recorded earlier)    met, READY 3.59 ns
+always-on wake bench        fast    met, READY 3.6 ns         met, READY 3.59 ns
 always-on wake bench        slow    stop at 96.6 us, EN       stop at 66.04 us, EN
 always-on wake bench        tt      met, READY 4.36 ns        met, READY 4.36 ns
 ==========================  ======  ========================  ========================
@@ -85,13 +85,24 @@ The slewed headers met their own aim. With the always-on cell alone (2 pF
 and 6 MOhm on VDDA, EN at 5 us) VDDA rose from 10 % to 90 % in 0.27 us at
 fast, 0.33 us at tt and 0.45 us at slow, with a peak supply current of
 93 uA, 76 uA and 55 uA. In the always-on wake bench the peak was 104 uA at
-fast and 76 uA at tt, and in the cut listening-power deck 72 uA at tt.
+fast and 76 uA at tt (216 uA at tt with the present cell), and in the cut
+listening-power deck 72 uA at tt.
 
-The always-on power-down bench gave 11.07 nA at fast for the cell with the
-slewed headers, against 6.80 nA for the present cell. The rail pull-downs
-account for most of the rise, because their gates, held at VDD in
-power-down, carry 1.7 nA each at fast. The off NMOS stack on the header
-gate leaks 0.9 nA at fast.
+The always-on power-down bench (lock clock running) gave the cell currents
+in the next table.
+
+======  ============  ==============
+Corner  Present cell  Slewed headers
+======  ============  ==============
+fast    6.80 nA       11.07 nA
+tt      0.54 nA       0.96 nA
+slow    0.07 nA       0.12 nA
+======  ============  ==============
+
+The rail pull-downs account for most of the rise, because their gates,
+held at VDD in power-down, carry 1.7 nA each at fast. The off NMOS stack on
+the header gate leaks 0.9 nA at fast. With minimum-size pull-downs the fast
+figure was 7.77 nA.
 
 5. Status
 ---------
@@ -99,9 +110,9 @@ gate leaks 0.9 nA at fast.
 The slewed headers are not kept. They cut the inrush by a factor of about
 three, but the stops only moved, and the power-down deck at fast, the bench
 of the power-down current row, would stop at 23 us where it now runs. The
-stop follows small changes of the circuit that do not touch the turn-on,
-as in the comparator convergence note (section 5) and the header gate note
-(section 4), so the cause still lies in the simulator's iteration after
-turn-on rather than in the inrush. A defined IREF level in power-down, so
-that the initial state has an operating point at slow, is the next thing to
-try.
+stop follows small changes of the circuit that do not touch the turn-on, as
+in "Oscillator comparator convergence failure" (section 5) and "Simulator
+stops at the header gate after turn-on" (section 4). This points at the
+simulator's iteration while the core settles rather than at the inrush. A
+defined IREF level in power-down, so that the initial state has an
+operating point at slow, is the next thing to try.
