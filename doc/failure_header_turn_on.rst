@@ -58,7 +58,9 @@ so they turn off before the headers conduct.
 
 Every run below used signoff sim on the schematic with the sign-off options
 unchanged. The cut decks ran in a scratch folder and are not kept. The
-next table gives the time reached in each deck.
+present cell's wake-bench figures at fast and slow are those recorded for
+the CI rows and were not rerun. The next table gives the time reached in
+each deck.
 
 ==========================  ======  ========================  ========================
 Deck                        Corner  Present cell              Slewed headers
