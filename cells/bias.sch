@@ -92,12 +92,12 @@ C {lab_pin.sym} 580 -560 0 0 {name=l38 lab=VLOOP}
 C {lab_pin.sym} 620 -530 0 1 {name=l39 lab=ICH1}
 C {lab_pin.sym} 620 -560 0 1 {name=l40 lab=VDDA}
 T {ILO1 base, 5 units, gm sinks its share} 640 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M2 l=20u w=6.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M2 l=20u w=6.44u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -450 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 580 -420 0 0 {name=l42 lab=VLOOP}
 C {lab_pin.sym} 620 -390 0 1 {name=l43 lab=ICH2}
 C {lab_pin.sym} 620 -420 0 1 {name=l44 lab=VDDA}
-T {ILO2, 96.5 % of the replica, 124 um2 for mismatch} 640 -470 0 0 0.2 0.2 {}
+T {ILO2, 100.6 % of the replica at the 9.0 um C_INJ, 129 um2 for mismatch} 640 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -280 0 0 {name=M3 l=20u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -310 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} 580 -280 0 0 {name=l46 lab=VLOOP}

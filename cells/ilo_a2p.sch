@@ -84,3 +84,39 @@ C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=CW4 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1000 270 0 1 {name=l43 lab=Q}
 C {lab_pin.sym} 1000 330 0 1 {name=l44 lab=VSS}
 T {CL 3 fF each, LK and Q 10 fF to neighbouring blocks} 720 360 0 0 0.2 0.2 {}
+T {fast start of VS while RUN is low} -600 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 470 0 0 {name=MVF1 l=10u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 440 0 1 {name=l101 lab=VDDA}
+C {lab_pin.sym} -620 470 0 0 {name=l102 lab=VBP}
+C {lab_pin.sym} -580 500 0 1 {name=l103 lab=VSX}
+C {lab_pin.sym} -580 470 0 1 {name=l104 lab=VDDA}
+T {nine 5 nA units while RUN is low, so VS settles in about 2 us, not 20 us} -560 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 600 0 0 {name=MVFS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 570 0 1 {name=l105 lab=VSX}
+C {lab_pin.sym} -620 600 0 0 {name=l106 lab=RUN}
+C {lab_pin.sym} -580 630 0 1 {name=l107 lab=VS}
+C {lab_pin.sym} -580 600 0 1 {name=l108 lab=VDDA}
+T {switch, off once RUN is high} -560 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 470 0 0 {name=MVF2 l=2u w=2u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 440 0 1 {name=l109 lab=VS}
+C {lab_pin.sym} -220 470 0 0 {name=l110 lab=VG2}
+C {lab_pin.sym} -180 500 0 1 {name=l111 lab=VG2}
+C {lab_pin.sym} -180 470 0 1 {name=l112 lab=VS}
+T {nine MV2 at nine times its current: VS keeps its level when they let go} -160 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=MVFN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 570 0 1 {name=l113 lab=VG2}
+C {lab_pin.sym} -220 600 0 0 {name=l114 lab=RUNN}
+C {lab_pin.sym} -180 630 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} -180 600 0 1 {name=l116 lab=VSS}
+T {switch, off once RUN is high} -160 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 470 0 0 {name=MRP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 440 0 1 {name=l117 lab=VDDA}
+C {lab_pin.sym} 180 470 0 0 {name=l118 lab=RUN}
+C {lab_pin.sym} 220 500 0 1 {name=l119 lab=RUNN}
+C {lab_pin.sym} 220 470 0 1 {name=l120 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MRN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l121 lab=RUNN}
+C {lab_pin.sym} 180 600 0 0 {name=l122 lab=RUN}
+C {lab_pin.sym} 220 630 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 220 600 0 1 {name=l124 lab=VSS}
+T {RUN inverter} 240 420 0 0 0.2 0.2 {}

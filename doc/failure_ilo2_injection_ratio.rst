@@ -68,3 +68,25 @@ C only), the schematic ones from signoff sim of the same bench with
 
 Every figure is inside 0.24 to 0.30. The same run passes DRC, LVS and the
 extraction, and its planted C_INJ landing fault is caught by LVS.
+
+4. Static duty after the resize
+-------------------------------
+
+A smaller C_INJ shortens ILO2's mean half period, so ILO2 was no longer
+centred on its replica. The static bench at tt, trim code 9 (signoff sim of
+benches/sweeps.toml, extracted ilo_bp, runs under build/ that are not kept),
+read these duty cycles in its last lock period:
+
++-----------------------------+------------------+
+| ILO2 master M2 (bias cell)  | Duty, last period|
++=============================+==================+
+| 6.18u/20u, as before        | 62.8 %           |
++-----------------------------+------------------+
+| 5.97u/20u                   | 73.2 %           |
++-----------------------------+------------------+
+| 5.80u/20u                   | 81.5 %           |
++-----------------------------+------------------+
+
+The duty falls by about 49 points a micrometre of M2, so M2 is now
+6.44u/20u, 100.6 % of the replica master. The static run of that netlist is
+recorded in runs/static_tt.txt.

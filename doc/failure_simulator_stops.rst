@@ -57,3 +57,41 @@ were never changed.
 The header-turn-on stops of the whole macro at slow and fast (tone bench,
 38.1 us and 6.9 us, sign-off options) are a second, separate case. They are
 open, with the tone and wake rows at those corners, on the pending list.
+
+4. The stop at ILO1's release
+-----------------------------
+
+With the drawn ilo_bp in the benches, the tone deck at tt stopped at
+21.2 us (sign-off options), where the schematic netlist had run through.
+All node voltages saved up to the stop show the same event in every
+variant tried: while RUN is still low, VS creeps up from 0 V at one 5 nA
+unit into its 600 fF capacitor, and about 20 us after the headers turn on
+it passes the comparator threshold of both ILO1 sides at once. Both sides
+are identical on the schematic, so their comparators and the NOR latch
+release in lockstep and slowly, and the Newton iteration fails there.
+
+The cut tone deck (150 us, schematic except ilo_bp, scratch runs under
+build/, not kept) gave these results:
+
++---------------------------------------------+------------+-------------+------------+
+| Variant                                     | tt         | slow        | fast       |
++=============================================+============+=============+============+
+| as landed, drawn ilo_bp                     | 21.2 us    | not run     | not run    |
++---------------------------------------------+------------+-------------+------------+
+| Q held low while RUN is low                 | 21.2 us    | no start    | passes     |
++---------------------------------------------+------------+-------------+------------+
+| IREF from a self-cascoded kit NMOS sink     | 28.1 us    | 96.6 us     | passes     |
++---------------------------------------------+------------+-------------+------------+
+| supply and IREF ramped before EN            | 28.2 us    | 33.5 us     | passes     |
++---------------------------------------------+------------+-------------+------------+
+| VS fast start while RUN is low              | passes     | 35.5 us     | passes     |
++---------------------------------------------+------------+-------------+------------+
+
+"No start" is a failed operating point. ILO1 now carries the fast start:
+while RUN is low, nine more 5 nA units charge VS into nine more copies of
+its diode, so VS reaches its level in about 2 us at the same current
+density and stays there when they let go. At slow the stops fall on lock
+clock edges in the always-on cell and sequencer (35.5 us and 96.6 us), as
+they do in the sequencer bench alone (aon_seq at slow, 16.5 us, node
+RST_N), which holds only the kit's standard cells. Those stops are open,
+with the rows that need the whole macro at slow.
