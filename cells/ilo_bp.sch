@@ -158,3 +158,63 @@ T {replica node 19/17 of an ILO2 side at equal current} 820 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CLRB model=cap_cmim w=18.1e-6 l=18.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 1 {name=l85 lab=CLRB}
 C {lab_pin.sym} 1000 230 0 1 {name=l86 lab=VSS}
+T {fast start of VS and VSR while RUN is low} -900 820 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 910 0 0 {name=MVF1 l=10u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 880 0 1 {name=l211 lab=VDDA}
+C {lab_pin.sym} -320 910 0 0 {name=l212 lab=VBP}
+C {lab_pin.sym} -280 940 0 1 {name=l213 lab=VSX}
+C {lab_pin.sym} -280 910 0 1 {name=l214 lab=VDDA}
+T {nine 5 nA units while RUN is low, so VS settles in about 2 us, not 20 us} -260 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1040 0 0 {name=MVFS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 1010 0 1 {name=l215 lab=VSX}
+C {lab_pin.sym} -320 1040 0 0 {name=l216 lab=RUN}
+C {lab_pin.sym} -280 1070 0 1 {name=l217 lab=VS}
+C {lab_pin.sym} -280 1040 0 1 {name=l218 lab=VDDA}
+T {switch, off once RUN is high} -260 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 910 0 0 {name=MVF2 l=2u w=2u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 880 0 1 {name=l219 lab=VS}
+C {lab_pin.sym} 80 910 0 0 {name=l220 lab=VG2}
+C {lab_pin.sym} 120 940 0 1 {name=l221 lab=VG2}
+C {lab_pin.sym} 120 910 0 1 {name=l222 lab=VS}
+T {nine MV2 at nine times its current: VS keeps its level when they let go} 140 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1040 0 0 {name=MVFN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1010 0 1 {name=l223 lab=VG2}
+C {lab_pin.sym} 80 1040 0 0 {name=l224 lab=RUNN}
+C {lab_pin.sym} 120 1070 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 120 1040 0 1 {name=l226 lab=VSS}
+T {switch, off once RUN is high} 140 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 910 0 0 {name=MVFR1 l=10u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 880 0 1 {name=l227 lab=VDDA}
+C {lab_pin.sym} -920 910 0 0 {name=l228 lab=VBP}
+C {lab_pin.sym} -880 940 0 1 {name=l229 lab=VSRX}
+C {lab_pin.sym} -880 910 0 1 {name=l230 lab=VDDA}
+T {as MVF1, for VSR} -860 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 1040 0 0 {name=MVFRS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 1010 0 1 {name=l231 lab=VSRX}
+C {lab_pin.sym} -920 1040 0 0 {name=l232 lab=RUN}
+C {lab_pin.sym} -880 1070 0 1 {name=l233 lab=VSR}
+C {lab_pin.sym} -880 1040 0 1 {name=l234 lab=VDDA}
+T {switch, as MVFS} -860 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 910 0 0 {name=MVFR2 l=2u w=2u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 880 0 1 {name=l235 lab=VSR}
+C {lab_pin.sym} -620 910 0 0 {name=l236 lab=VGR2}
+C {lab_pin.sym} -580 940 0 1 {name=l237 lab=VGR2}
+C {lab_pin.sym} -580 910 0 1 {name=l238 lab=VSR}
+T {nine MVR2, as MVF2} -560 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1040 0 0 {name=MVFRN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 1010 0 1 {name=l239 lab=VGR2}
+C {lab_pin.sym} -620 1040 0 0 {name=l240 lab=RUNN}
+C {lab_pin.sym} -580 1070 0 1 {name=l241 lab=VSS}
+C {lab_pin.sym} -580 1040 0 1 {name=l242 lab=VSS}
+T {switch, as MVFN} -560 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 910 0 0 {name=MRP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 880 0 1 {name=l243 lab=VDDA}
+C {lab_pin.sym} 480 910 0 0 {name=l244 lab=RUN}
+C {lab_pin.sym} 520 940 0 1 {name=l245 lab=RUNN}
+C {lab_pin.sym} 520 910 0 1 {name=l246 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1040 0 0 {name=MRN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1010 0 1 {name=l247 lab=RUNN}
+C {lab_pin.sym} 480 1040 0 0 {name=l248 lab=RUN}
+C {lab_pin.sym} 520 1070 0 1 {name=l249 lab=VSS}
+C {lab_pin.sym} 520 1040 0 1 {name=l250 lab=VSS}
+T {RUN inverter, shared} 540 860 0 0 0.2 0.2 {}

@@ -95,3 +95,9 @@ clock edges in the always-on cell and sequencer (35.5 us and 96.6 us), as
 they do in the sequencer bench alone (aon_seq at slow, 16.5 us, node
 RST_N), which holds only the kit's standard cells. Those stops are open,
 with the rows that need the whole macro at slow.
+
+The drawn ilo_bp carries the same fast start on ILO2's VS and on the
+replica's VSR, with one RUN inverter for both. In its sign-off run
+(``signoff run signoff/ilo_bp.toml``, extracted layout) the injection
+ratio r of the two sides is 0.269 and 0.270 at tt, 0.270 and 0.271 at
+slow, and 0.255 and 0.258 at fast.

@@ -9,7 +9,8 @@ import os
 import pya
 
 # ------------------------------------------------------------------------------
-# Devices, left to right: name, type, w, l (um), drain, gate, source, bulk
+# Devices, left to right: name, type, w, l (um), drain, gate, source, bulk and
+# a count of parallel units where there is more than one
 # ------------------------------------------------------------------------------
 # "##" starts a tier, the first above the capacitor array and the second below
 # it, drawn upside down. "#" starts a block, which begins at the same x in both
@@ -56,7 +57,11 @@ XRB_M4      n  0.15  20    VSS        VSR        XRB_T1     VSS
 MP2         p  0.3   0.5   RUNBN      RUNB       VDDA       VDDA
 MN2         n  0.15  0.5   RUNBN      RUNB       VSS        VSS
 MVR1        p  1     10    VSR        VBP        VDDA       VDDA
+MVFR1       p  1     10    VSRX       VBP        VDDA       VDDA       9
+MVFRS       p  0.3   0.5   VSR        RUN        VSRX       VDDA
 MVR2        p  2     2     VSS        VSS        VSR        VSR
+MVFR2       p  2     2     VGR2       VGR2       VSR        VSR        9
+MVFRN       n  0.3   0.5   VGR2       RUNN       VSS        VSS
 ## ILO2, below the array
 # latch, resets and lock phases
 XO_MP6      p  0.3   0.5   XO_RSTA    Q          VDDA       VDDA
@@ -111,9 +116,15 @@ XO_XB_M1    n  2     6     XO_XB_CA   CLB        VS         VSS
 XO_XB_M6    n  0.15  0.5   XO_XB_T2   XO_XB_T1   VSS        VSS
 XO_XB_M8    n  0.15  0.5   XO_TRB     XO_XB_T2   VSS        VSS
 XO_XB_M4    n  0.15  20    VSS        VS         XO_XB_T1   VSS
-# ILO2 comparator source
+# ILO2 comparator source, its fast start and the RUN inverter
 MV1         p  1     10    VS         VBP        VDDA       VDDA
+MVF1        p  1     10    VSX        VBP        VDDA       VDDA       9
+MVFS        p  0.3   0.5   VS         RUN        VSX        VDDA
+MRP         p  0.3   0.5   RUNN       RUN        VDDA       VDDA
+MRN         n  0.15  0.5   RUNN       RUN        VSS        VSS
+MVFN        n  0.3   0.5   VG2        RUNN       VSS        VSS
 MV2         p  2     2     VSS        VSS        VS         VS
+MVF2        p  2     2     VG2        VG2        VS         VS         9
 """
 
 # ------------------------------------------------------------------------------
@@ -165,10 +176,10 @@ TAP_GAP   = 0.6       # active edge to tap active
 WELL_GAP  = 3.6       # between PMOS wells on different nets
 BLOCK_GAP = 1.2       # between blocks
 BAND_GAP  = 2.6       # lowest band line to the array's capacitors
-ZONE      = 5.0       # links between the tiers, left of everything
+ZONE      = 6.6       # links between the tiers, left of everything
 
-# links: x in the zone; VDDA on Metal2, VSS on Metal1, VCASP and VBP on Metal3
-LINKS = {"VDDA": 0.5, "VSS": 1.5, "VCASP": 2.5, "VBP": 3.3}
+# links: x in the zone; VDDA on Metal2, VSS on Metal1, the rest on Metal3
+LINKS = {"VDDA": 0.5, "VSS": 1.5, "VCASP": 2.5, "VBP": 3.3, "RUN": 4.1, "RUNN": 4.9}
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -241,7 +252,8 @@ for text in DEVICES.strip().splitlines():
     elif text.startswith("#"):
         tiers[-1].append(dict(devices=[], mirrored="mirrored" in text, centred="centred" in text))
     else:
-        tiers[-1][-1]["devices"].append(text.split())
+        fields = text.split()
+        tiers[-1][-1]["devices"] += [fields[:8]] * int(fields[8] if len(fields) > 8 else 1)
 devices = [d for tier in tiers for block in tier for d in block["devices"]]
 grid = [r.split() for r in ARRAY.strip().splitlines()][::-1]
 ring = len(grid[0]) - 1                 # the reservoirs' column is outside the ring
@@ -370,7 +382,7 @@ def finish(row, x_left, x_end):
         x1, x2 = (x1 - 0.3, x2 + 0.3) if kind == "p" else (ZONE - 0.5, x_end)
         rect("Activ", x1, y - 0.18, x2, y + 0.18)
         rect("Metal1", x_left if bulk in ("VDDA", "VSS") else x1, y - 0.3, x2, y + 0.3)
-        for k in range(int((x2 - x1 - 0.4) / 0.5) + 1):
+        for k in range(int((x2 - x1 - 0.46) / 0.5) + 1):
             square("Cont", x1 + 0.28 + k * 0.5, y, 0.16)
         if kind == "n":
             rect("pSD", x1 - 0.1, y - 0.28, x2 + 0.1, y + 0.28)
@@ -442,7 +454,7 @@ def draw_tier(t, x_left, lands):
         for net, x, tag in row["terms"]:
             (band if net in BAND else main).setdefault(net, []).append((x, kind, tag))
     band.setdefault("VSS", []).append((ZONE - 0.2, "n", "tie"))
-    links = {net: x_left + LINKS[net] for net in ("VBP", "VCASP")}
+    links = {net: x_left + x for net, x in LINKS.items() if net not in ("VDDA", "VSS")}
     xs = {n: [p[0] for p in v] + ([links[n]] if n in links else []) for n, v in main.items()}
     spans, line, n_lines = assign_lines(xs, BIAS)
     first = GATE_UP + 1.0
@@ -485,7 +497,7 @@ def draw_tier(t, x_left, lands):
     target = top
     t.update(y_p=y_p, rail_n=rail_n, rail_p=rail_p, band_y=band_y, lines=n_lines,
              band_bottom=rail_n - 1.0 - (n_band - 1) * TRACK,
-             vbp=first + line["VBP"] * TRACK, vcasp=first + line["VCASP"] * TRACK)
+             line_y={net: first + line[net] * TRACK for net in links})
 
 
 def pmos_down(t):
@@ -593,10 +605,14 @@ for c in (0, ring - 1):
 # Links between the tiers, left of everything
 # ------------------------------------------------------------------------------
 
-for net, metal, key in (("VDDA", "Metal2", "rail_p"), ("VSS", "Metal1", "rail_n"),
-                        ("VCASP", "Metal3", "vcasp"), ("VBP", "Metal3", "vbp")):
-    x = x_left + LINKS[net]
-    y1, y2 = to_top(above, above[key]), to_top(below, below[key])
+def link_y(t, net):
+    return to_top(t, t["rail_p"] if net == "VDDA" else t["rail_n"] if net == "VSS" else t["line_y"][net])
+
+
+for net, x in LINKS.items():
+    metal = {"VDDA": "Metal2", "VSS": "Metal1"}.get(net, "Metal3")
+    x += x_left
+    y1, y2 = link_y(above, net), link_y(below, net)
     half = 0.3 if metal == "Metal1" else 0.15
     rect(metal, x - half, y2 - 0.3, x + half, y1 + 0.3)
     if metal == "Metal2":
