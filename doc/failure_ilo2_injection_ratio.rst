@@ -68,6 +68,9 @@ C only), the schematic ones from signoff sim of the same bench with
 
 Every figure is inside 0.24 to 0.30. The same run passes DRC, LVS and the
 extraction, and its planted C_INJ landing fault is caught by LVS.
+Once the VS fast start was drawn in the block, the same run gave
+0.269 and 0.271 at tt, 0.270 and 0.272 at slow, and 0.255 and 0.258 at fast
+(extracted).
 
 4. Static duty after the resize
 -------------------------------
