@@ -90,7 +90,7 @@ C {lab_pin.sym} -580 440 0 1 {name=l101 lab=VDDA}
 C {lab_pin.sym} -620 470 0 0 {name=l102 lab=VBP}
 C {lab_pin.sym} -580 500 0 1 {name=l103 lab=VSX}
 C {lab_pin.sym} -580 470 0 1 {name=l104 lab=VDDA}
-T {nine 5 nA units while RUN is low, so VS settles in about 2 us, not 20 us} -560 420 0 0 0.2 0.2 {}
+T {nine more 5 nA units while RUN is low: VS settles several times sooner} -560 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 600 0 0 {name=MVFS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 570 0 1 {name=l105 lab=VSX}
 C {lab_pin.sym} -620 600 0 0 {name=l106 lab=RUN}

@@ -164,7 +164,7 @@ C {lab_pin.sym} -280 880 0 1 {name=l211 lab=VDDA}
 C {lab_pin.sym} -320 910 0 0 {name=l212 lab=VBP}
 C {lab_pin.sym} -280 940 0 1 {name=l213 lab=VSX}
 C {lab_pin.sym} -280 910 0 1 {name=l214 lab=VDDA}
-T {nine 5 nA units while RUN is low, so VS settles in about 2 us, not 20 us} -260 900 0 0 0.2 0.2 {}
+T {nine more 5 nA units while RUN is low: VS settles several times sooner} -260 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 1040 0 0 {name=MVFS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 1010 0 1 {name=l215 lab=VSX}
 C {lab_pin.sym} -320 1040 0 0 {name=l216 lab=RUN}

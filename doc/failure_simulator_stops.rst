@@ -86,11 +86,16 @@ build/, not kept) gave these results:
 +---------------------------------------------+------------+-------------+------------+
 | VS fast start while RUN is low              | passes     | 35.5 us     | passes     |
 +---------------------------------------------+------------+-------------+------------+
+| fast start in ILO1 and ilo_bp, as landed    | passes     | no start    | passes     |
++---------------------------------------------+------------+-------------+------------+
 
-"No start" is a failed operating point. ILO1 now carries the fast start:
+"No start" is a failed operating point. The last row is also the CI run of
+the full tone deck (1.39 ms), which ran through at tt and fast. ILO1 now carries the fast start:
 while RUN is low, nine more 5 nA units charge VS into nine more copies of
-its diode, so VS reaches its level in about 2 us at the same current
-density and stays there when they let go. At slow the stops fall on lock
+its diode at the same current density, and VS stays where it is when they
+let go. In the cut power deck at tt (all nodes saved) ILO1's VS, with the
+fast start, was at 93 % of its level 15 us after the headers turned on,
+where ILO2's VS, still without it then, was at 56 % after 29 us. At slow the stops fall on lock
 clock edges in the always-on cell and sequencer (35.5 us and 96.6 us), as
 they do in the sequencer bench alone (aon_seq at slow, 16.5 us, node
 RST_N), which holds only the kit's standard cells. Those stops are open,
