@@ -72,8 +72,9 @@ operating point failed (doc/failure_simulator_stops.rst).
 | model_agreement, sequencer rows | | not built | | | |
 
 The core at tt draws 285 nA in the static bench with the extracted ilo_bp,
-against 186 nA on the schematic ilo_bp before (sweep static, tt); the cause
-is not found yet. The always-on wake bench puts READY 910.5 us after EN at
+against 187 nA with the same ilo_bp as a schematic (sweep static, tt, and
+signoff sim of the same bench with --schematic). The wiring on the starved
+comparator nodes is suspected and has not been shown to be the cause. The always-on wake bench puts READY 910.5 us after EN at
 tt and fast and prints the header inrush peak, 216 uA at tt and 285 uA at
 fast (aon_wake, CI). The planted fault driver_gate (the OUT driver's NMOS
 gate on X) is caught by xorpd_out_isolated, and cinj_wrong_side (a C_INJ
