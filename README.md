@@ -126,9 +126,10 @@ signoff/tobilo.toml`, whose longest job is the tone bench at tt
 
 `make speed` (runs/speed.txt) measures the CPU cost of a lock period on the
 full-length static (core) and power (whole macro) decks at each corner with
-the sign-off options and the kit's model cards unchanged. A core lock
-period costs about 40 s and a whole-macro one about 110 s at tt, against
-targets of 5 s and 12 s. Every looser set of transient options tried stops
+the sign-off options and the kit's model cards unchanged, on the netlist
+with the drawn ilo_bp. A core lock period costs 41.8 s at tt, 46.0 s at slow
+and 41.9 s at fast, and a whole-macro one 102.6 s at tt and 74.7 s at fast
+(the power deck stops at slow), against targets of 5 s and 12 s. Every looser set of transient options tried stops
 with "timestep too small" (doc/failure_simulator_stops.rst). At this cost
 the static deck's 43 runs, the trim search, the whole-macro wake bench
 (2.5 ms) and the two-tone bench (2.56 ms) run outside CI as recorded
