@@ -49,7 +49,7 @@ abstol 1e-12, vntol 1e-6 and chgtol 1e-18 ran with no stop at tt, slow and
 fast with a maximum step of 200 ns; a maximum step of 0.5 us, or abstol
 1e-11, brought the stops back. They cost about 300 accepted time points a
 comparator edge, so a core lock period costs about 40 s of CPU and a
-whole-macro period about 110 s at tt (make speed, runs/speed.txt). The
+whole-macro period about 103 s at tt (make speed, runs/speed.txt). The
 targets of 5 s and 12 s are not met, and the tone, wake, static and
 mismatch benches cannot all run in CI at this cost. The kit's model cards
 were never changed.
