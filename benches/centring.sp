@@ -11,10 +11,14 @@
 .param tlk = 0.6u
 .param tend = {tlk + 30*tl + 1u}
 
-* The loop capacitor starts 30 mV above its settled value at the corner, so
-* the replica starts late and the loop pulls it back over the next samples.
-.param vloopc_set = {vdd > 1.25 ? 0.908 : (vdd < 1.15 ? 0.277 : 0.558)}
-.param dloopc = 30m
+* The loop capacitor starts from the circuit's own preset, set by RUN low at
+* the operating point. One lock period after RUN rises, 61.5 fC is drawn from
+* it, a 30 mV step down on its 2.05 pF, and the loop pulls the replica back
+* over the next samples. The first sample ends before the step and is not
+* fitted.
+.param qstep = 61.5f
+.param tstep = {tlk + tl + 0.3u}
+.param wstep = 0.5u
 
 * ------------------------------------------------------------------------------
 * Core, typical trim code held
@@ -52,7 +56,8 @@ rt2   t20   t2 10k
 vt3   t30   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3   t30   t3 10k
 
-.ic v(xc.xbias.vloopc)={vloopc_set + dloopc}
+istep xc.xbias.vloopc 0 pwl(0 0 {tstep} 0 {tstep+te} {qstep/wstep}
++                            {tstep+wstep} {qstep/wstep} {tstep+wstep+te} 0)
 
 * ------------------------------------------------------------------------------
 * Run
@@ -61,6 +66,9 @@ rt3   t30   t3 10k
 .tran 0.5u {tend} 0 100n
 
 .meas tran vloopc find v(xc.xbias.vloopc) at={tend - 1u}
+.meas tran vpreset find v(xc.xbias.vloopc) at={tstep}
+.meas tran vstepped find v(xc.xbias.vloopc) at={tstep + wstep + 2*te}
+.meas tran step_mv param='(vstepped - vpreset) * 1e3'
 .meas tran vloopc_mv param='vloopc * 1e3'
 
 .control

@@ -1,12 +1,11 @@
 * loop: band-pass oscillator edge-error contraction after a kick on ILO1
 * ==============================================================================
-* loop.sp   ILO2 loop contraction bench, core deck started near lock
+* loop.sp   ILO2 loop contraction bench, core deck started from the loop preset
 * ==============================================================================
 
 .include ../spice/core.spice
 
 .param trim_code = 9
-.param vloopc_ic = {vdd > 1.25 ? 0.908 : (vdd < 1.15 ? 0.277 : 0.558)}
 .param tl  = 30.517578u
 .param te  = 20n
 .param tlk = 5u
@@ -35,6 +34,7 @@ vdd   vdd   0  {vdd}
 iref  iref  0  5n
 vlock lock0 0  pulse(0 {vdd} {tlk} {te} {te} {tl/2-te} {tl})
 rlock lock0 lk 10k
+* RUN low at the operating point presets the loop capacitor, as in power-down
 vrun  run0  0  pwl(0 0 1u 0 {1u+te} {vdd})
 rrun  run0  run 10k
 viso  iso0  0  {vdd}
@@ -54,8 +54,6 @@ vt2   t20   0  {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 rt2   t20   t2 10k
 vt3   t30   0  {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3   t30   t3 10k
-
-.ic v(xc.xbias.vloopc)={vloopc_ic}
 
 * ------------------------------------------------------------------------------
 * Run: reference, then kicked

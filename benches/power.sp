@@ -11,11 +11,14 @@
 .param tlk = 3u
 .param tramp = 10u
 
-* READY is due on lock edge 30. The current is averaged over the eight whole
-* lock periods from edge 31.
+* RUN rises on lock edge 3 and READY is due on edge 30. The current is
+* averaged over the four whole lock periods from edge 16, when the centring
+* loop has settled. Only the sequencer differs from the state after READY:
+* its count flops still toggle, and VDDD then draws about 3 nA more (11.7 nA
+* against 8.5 nA after READY at tt), so the figure errs high.
 .param ten = 15u
-.param tavg = {tlk + 31*tl}
-.param tend = {tavg + 8*tl + 1u}
+.param tavg = {tlk + 16*tl}
+.param tend = {tavg + 4*tl + 1u}
 
 * ------------------------------------------------------------------------------
 * Macro
@@ -57,13 +60,12 @@ rt3   t30   t3  10k
 
 .tran 0.5u {tend} 0 100n
 
-.meas tran ready_min  min v(ready) from={tavg} to={tavg + 8*tl}
-.meas tran ready_rise when v(ready)='vdd/2' rise=1
+.meas tran run_min min v(xdut.run) from={tavg} to={tavg + 4*tl}
 
-* macro, eight whole lock periods after READY
-.meas tran idd  avg i(vdd) from={tavg} to={tavg + 8*tl}
-.meas tran iha  avg @n.xdut.xaon.xmha.nsg13_lv_pmos[ide] from={tavg} to={tavg + 8*tl}
-.meas tran ihd  avg @n.xdut.xaon.xmhd.nsg13_lv_pmos[ide] from={tavg} to={tavg + 8*tl}
+* macro, four whole lock periods of listening
+.meas tran idd  avg i(vdd) from={tavg} to={tavg + 4*tl}
+.meas tran iha  avg @n.xdut.xaon.xmha.nsg13_lv_pmos[ide] from={tavg} to={tavg + 4*tl}
+.meas tran ihd  avg @n.xdut.xaon.xmhd.nsg13_lv_pmos[ide] from={tavg} to={tavg + 4*tl}
 
 .meas tran listen_nw   param='-idd * vdd * 1e9'
 .meas tran idd_na      param='-idd * 1e9'
@@ -71,11 +73,10 @@ rt3   t30   t3  10k
 .meas tran vddd_na     param='ihd * 1e9'
 * always-on remainder: the aon cell, the OUT driver on VDD and pin leakage
 .meas tran aon_na      param='-idd * 1e9 - iha * 1e9 - ihd * 1e9'
-.meas tran ready_high  param='ready_min > 0.9*vdd'
-.meas tran ready_us    param='(ready_rise - ten) * 1e6'
+.meas tran run_high    param='run_min > 0.9*vdd'
 
 .control
-save v(lock) v(en) v(ready) v(out) v(xdut.vdda) v(xdut.vddd) i(vdd)
+save v(lock) v(en) v(ready) v(xdut.run) v(out) v(xdut.vdda) v(xdut.vddd) i(vdd)
 +    @n.xdut.xaon.xmha.nsg13_lv_pmos[ide] @n.xdut.xaon.xmhd.nsg13_lv_pmos[ide]
 +    v(xdut.xcore.q1) v(xdut.xcore.q2)
 run

@@ -1,10 +1,9 @@
-Tobilo static duty cycle, core deck started near lock
+Tobilo static duty cycle, core deck started from the loop preset
 * ------------------------------------------------------------------------------
 * Core, typical trim code held
 * ------------------------------------------------------------------------------
 .include ../spice/core.spice
 .param trim_code=9
-.param vloopc_ic={vdd > 1.25 ? 0.908 : (vdd < 1.15 ? 0.277 : 0.558)}
 
 xc vdd vdd 0 iref lk run iso in inref t0 t1 t2 t3 out core
 cout out 0 100f
@@ -16,6 +15,7 @@ vdd vdd 0 {vdd}
 iref iref 0 5n
 vlock lock0 0 pulse(0 {vdd} 5u 20n 20n 15.2388u 30.5176u)
 rlock lock0 lk 10k
+* RUN low at the operating point presets the loop capacitor, as in power-down
 vrun run0 0 pwl(0 0 1u 0 1.02u {vdd})
 rrun run0 run 10k
 viso iso0 0 {vdd}
@@ -32,7 +32,6 @@ vt2 t20 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 rt2 t20 t2 10k
 vt3 t30 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3 t30 t3 10k
-.ic v(xc.xbias.vloopc)={vloopc_ic}
 
 * ------------------------------------------------------------------------------
 * Run: 24 lock periods to settle (the oscillators settle with 100 us poles), last 8 measured

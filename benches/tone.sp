@@ -1,12 +1,14 @@
-Tobilo tone response, whole macro, 2.5 kHz
+Tobilo tone response, core deck with the drawn ilo_bp, 2.5 kHz
 * ------------------------------------------------------------------------------
-* Macro, typical trim code held
+* Core, typical trim code held
 * ------------------------------------------------------------------------------
-.include ../spice/tobilo.spice
+.include ../spice/core.spice
 .param trim_code=9
 .param amp=20m
+.param tl=30.517578u
+.param tlk=0.6u
 
-xdut vdd 0 iref en lock in inref t0 t1 t2 t3 out ready tobilo
+xc vdd vdd 0 iref lk run iso in inref t0 t1 t2 t3 out core
 cout out 0 100f
 
 * ------------------------------------------------------------------------------
@@ -14,10 +16,16 @@ cout out 0 100f
 * ------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 iref iref 0 5n
-ven en0 0 pwl(0 0 2u 0 2.02u {vdd})
-ren en0 en 10k
-vlock lock0 0 pulse(0 {vdd} 5u 20n 20n 15.2388u 30.5176u)
-rlock lock0 lock 10k
+vlock lock0 0 pulse(0 {vdd} {tlk} 20n 20n 15.2388u {tl})
+rlock lock0 lk 10k
+
+* RUN low at the operating point presets the loop capacitor, as in power-down.
+* It rises just after a LOCK rising edge, as the sequencer releases it.
+vrun run0 0 pwl(0 0 {tlk+0.1u} 0 {tlk+0.12u} {vdd})
+rrun run0 run 10k
+viso iso0 0 {vdd}
+riso iso0 iso 10k
+
 vtone2500 in0 0 sin(0.25 {amp} 2500 0 0 0)
 rin in0 in 100k
 vinr inr0 0 0.25
@@ -32,19 +40,25 @@ vt3 t30 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3 t30 t3 10k
 
 * ------------------------------------------------------------------------------
-* Run: wake-up, READY about 0.89 ms after EN, then one 2.5 kHz period from
-* 0.93 ms to the last Q1 edge before 1.39 ms, so that
-* the Q1-aligned windows still hold a whole tone period. The two-tone run with
+* Run: READY would rise 28 lock periods after RUN, at 0.855 ms. One 2.5 kHz
+* period is fitted from 0.86 ms to the last Q1 edge before 1.32 ms, so that the
+* Q1-aligned windows still hold a whole tone period. The two-tone run with
 * 625 Hz (tone_pair.sp) is 1.2 ms longer and runs outside CI.
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lock) v(xdut.xcore.q1) v(xdut.xcore.q2) v(out) v(ready) v(vdd)
-tran 0.5u 1.39m 0 100n
-let q1 = v(xdut.xcore.q1)
-let q2 = v(xdut.xcore.q2)
-wrdata tone.txt v(lock) q1 q2 v(out)
-meas tran ready_at when v(ready)={vdd/2} rise=1
+save v(lk) v(xc.q1) v(xc.q2) v(out) v(xc.xbias.vloopc) v(iref)
+tran 0.5u 1.32m 0 100n
+let lock = v(lk)
+let q1 = v(xc.q1)
+let q2 = v(xc.q2)
+wrdata tone.txt lock q1 q2 v(out)
+meas tran vloopc_end find v(xc.xbias.vloopc) at=1.3m
+
+* IREF kick: the line's swing at the comparator edges, over the fit window
+meas tran iref_pp pp v(iref) from=0.86m to=1.32m
+let iref_kick_mv = iref_pp * 1e3
+print iref_kick_mv
 .endc
 .end

@@ -106,3 +106,50 @@ replica's VSR, with one RUN inverter for both. In its sign-off run
 (``signoff run signoff/ilo_bp.toml``, extracted layout) the injection
 ratio r of the two sides is 0.269 and 0.270 at tt, 0.270 and 0.271 at
 slow, and 0.255 and 0.258 at fast.
+
+5. What the stop is
+-------------------
+
+The centring deck with the loop capacitor started from the circuit's own
+preset stopped at tt at 61.6 us (sign-off options), during a stretch of
+100 ns steps, just as the first-stage output of an ILO2 comparator left the
+rail. The same deck with the simulator's debug output on reports, at every
+retry of that step, "non-convergence, node iref is nan": the solution
+vector holds NaN, and IREF is only where the check starts. Each kit device
+evaluated alone at the node voltages of the last accepted point (341
+devices, operating point and a 10 ps transient, scratch decks under
+build/) gives finite currents and charges, so the NaN comes from a Newton
+iterate away from that point, and the retries from that iterate never
+recover. A second case, the core deck at chgtol 1e-14 with a 50 ns maximum
+step, stopped at tt at 28.2 us while the replica comparator's second stage
+(T1) was half way through its swing. Raising the iteration limit to 100
+left both stops at the same time point, to the picosecond.
+
+These option sets were tried in this round on the core deck (static bench,
+300 us, extracted ilo_bp, scratch runs under build/):
+
++----------------------------------------------+-----------+-----------+-----------+----------------+
+| Options beyond the sign-off set              | tt        | slow      | fast      | CPU per period |
++==============================================+===========+===========+===========+================+
+| chgtol 1e-14                                 | 124.3 us  | 101.2 us  | passes    | 20 s (fast)    |
++----------------------------------------------+-----------+-----------+-----------+----------------+
+| chgtol 1e-14, PMOS gate current off (copy of |           | 218.6 us  |           |                |
+| the cards for this diagnosis only)           |           |           |           |                |
++----------------------------------------------+-----------+-----------+-----------+----------------+
+| chgtol 1e-14, itl4 100                       | 124.3 us  | 101.2 us  |           |                |
++----------------------------------------------+-----------+-----------+-----------+----------------+
+| chgtol 1e-14, 50 ns maximum step             | 28.2 us   | 71.0 us   |           |                |
++----------------------------------------------+-----------+-----------+-----------+----------------+
+| reltol 1e-3                                  | 28.2 us   | 132.8 us  |           |                |
++----------------------------------------------+-----------+-----------+-----------+----------------+
+| trapezoidal integration                      | passes    | passes    |           | 47 s (tt)      |
++----------------------------------------------+-----------+-----------+-----------+----------------+
+| trtol 20                                     | passes    | passes    |           | 47 s (tt)      |
++----------------------------------------------+-----------+-----------+-----------+----------------+
+
+At the sign-off options the same 300 us cost 51 s a lock period at tt
+(120 us run), so trapezoidal integration and trtol 20 save nothing, and
+chgtol 1e-14 halves the cost at fast but stops at tt and slow. An empty
+cell was not run. With the PMOS gate current off in the
+diagnosis copy, the slow run stopped later but still stopped, so the gate
+current is not the only path to the NaN.

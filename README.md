@@ -52,33 +52,36 @@ operating point failed (doc/failure_simulator_stops.rst).
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| tone_response_typical, modulation at 2.5 kHz, 20 mV | at least 3 pts | 3.75 pts | | | CI |
-| tone_response_corners | at least 2 pts | 3.75 pts | no start | not locked (duty residual 2.6 pts about the fit) | CI |
+| tone_response_typical, modulation at 2.5 kHz, 20 mV (core deck) | at least 3 pts | 3.75 pts | | | CI |
+| tone_response_corners (core deck) | at least 2 pts | 3.75 pts | 2.54 pts | not locked (ILO1 slips) | CI |
 | bandpass_selectivity, 2.5 kHz over 625 Hz | at least 6 dB | not run | not run | not run | sweep tone_pair |
-| listen_power | at most 500 nW | 366 nW (VDDA 278 nA, VDDD 8.5 nA, always-on 18.5 nA); the 300 nW stretch row is missed | | | CI |
+| listen_power, four lock periods before READY | at most 500 nW | 370 nW (VDDA 278 nA, VDDD 11.7 nA, always-on 18.4 nA); the 300 nW stretch row is missed | | | CI |
 | powerdown_current | at most 30 nA | | | 7.79 nA | CI |
-| centring_contraction (project) | at most 0.85 a lock period | 0.721 | 0.692 | 0.825 | CI |
-| centring_settle (project) | at most 854 us | 535 us | 474 us | not settled (-117 ns after 30 lock periods) | CI |
+| centring_contraction (project), 30 mV step down from the loop preset | at most 0.85 a lock period | 0.742 | 0.884 | 0.812 (errors scatter, ILO1 slips) | CI |
+| centring_settle (project) | at most 854 us | 718 us | not settled (-614 ns after 30 lock periods) | not settled (-130 ns) | CI |
+| ilo2_replica_ratio_typical, _corners (project), bias cell at the preset | 1.010 to 1.062 | 1.042 | 1.032 | 1.065 | CI |
 | pd_out_low (project) | at most 0.06 V | | | 0.5 uV | CI |
 | xorpd_out_isolated (project) | at most 0.06 V | 19 nV | 1.6 nV | 0.5 uV | CI |
 | ready_on_count (project) | 0 to 100 ns | 4.4 ns | stop at 96.6 us | 3.6 ns | CI |
 | ready_clears_with_en (project) | at most 100 ns | 6.0 ns | stop at 96.6 us | 4.5 ns | CI |
 | ilo2_injection_ratio (project, signoff/ilo_bp.toml, extracted) | 0.24 to 0.30 | 0.269, 0.270 | 0.270, 0.271 | 0.255, 0.258 | CI |
-| static_duty_corners | at most 8 pts | 48.9 % at 1 ms, still settling 0.07 pt a period | 43.2 % at 1 ms, still rising 0.12 pt a period | not locked: the duty swings between 50.9 and 53.6 % over about five lock periods | sweep static |
+| static_duty_corners, from the loop preset | at most 8 pts | 49.73 % (drift 0.016 pt a period) | not settled at 1 ms: near 43 %, drifting 0.29 pt a period | not locked | sweep static |
 | loop_stability | at most 0.9 a half period | 0.812 (netlist before the drawn ilo_bp) | not run | not run | sweep loop |
 | oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp) | not run | not run | sweep startup |
 | wakeup_time, wakeup_duty_settled | 1000 us, 5 pts | not finished | not run | not run | sweep wake |
 | static_duty_trimmed, trim spans, offset_sigma | | not run on this netlist | | | sweep trim, static |
 | model_agreement, sequencer rows | | not built | | | |
 
-The core at tt draws 285 nA in the static bench with the extracted ilo_bp,
+The core at tt draws 288 nA in the static bench with the extracted ilo_bp,
 against 187 nA with the same ilo_bp as a schematic (sweep static, tt, and
-signoff sim of the same bench with --schematic). The wiring on the starved
+signoff sim of the same bench with --schematic, on the earlier deck). The wiring on the starved
 comparator nodes is suspected and has not been shown to be the cause. The always-on wake bench puts READY 910.5 us after EN at
 tt and fast and prints the header inrush peak, 216 uA at tt and 285 uA at
 fast (aon_wake, CI). The planted fault driver_gate (the OUT driver's NMOS
-gate on X) is caught by xorpd_out_isolated, and cinj_wrong_side (a C_INJ
-unit landed on the wrong side) by LVS of signoff/ilo_bp.toml.
+gate on X) is caught by xorpd_out_isolated, replica_mirror_width (the
+replica mirror drawn at 3.2 um) by ilo2_replica_ratio_typical, and
+cinj_wrong_side (a C_INJ unit landed on the wrong side) by LVS of
+signoff/ilo_bp.toml.
 
 ## 4. Tools
 
