@@ -42,18 +42,18 @@ rt3 t30 t3 10k
 
 * ------------------------------------------------------------------------------
 * Run: READY would rise 28 lock periods after RUN, at 0.855 ms. One 625 Hz
-* period (four at 2.5 kHz) is fitted from 0.86 ms to the last whole lock
-* period before 2.49 ms.
+* period (four at 2.5 kHz) is fitted from 0.86 ms, and the Q1-aligned windows
+* need the deck to run to 2.56 ms to hold it.
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
 save v(lk) v(xc.q1) v(xc.q2) v(out) v(xc.xbias.vloopc)
-tran 0.5u 2.49m 0 100n
+tran 0.5u 2.56m 0 100n
 let lock = v(lk)
 let q1 = v(xc.q1)
 let q2 = v(xc.q2)
 wrdata tone_pair.txt lock q1 q2 v(out)
-meas tran vloopc_end find v(xc.xbias.vloopc) at=2.47m
+meas tran vloopc_end find v(xc.xbias.vloopc) at=2.54m
 .endc
 .end

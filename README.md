@@ -60,6 +60,7 @@ operating point failed (doc/failure_simulator_stops.rst).
 | centring_contraction (project), 30 mV step down from the loop preset | at most 0.85 a lock period | 0.742 | 0.884 | 0.812 (errors scatter, ILO1 slips) | CI |
 | centring_settle (project) | at most 854 us | 718 us | not settled (-614 ns after 30 lock periods) | not settled (-130 ns) | CI |
 | ilo2_replica_ratio_typical, _corners (project), bias cell at the preset | 1.010 to 1.062 | 1.042 | 1.032 | 1.065 | CI |
+| IREF swing over the tone fit window, an upper bound of the comparator kick (printed, no row) | | 16.4 mV | 14.4 mV | 17.9 mV | CI |
 | pd_out_low (project) | at most 0.06 V | | | 0.5 uV | CI |
 | xorpd_out_isolated (project) | at most 0.06 V | 19 nV | 1.6 nV | 0.5 uV | CI |
 | ready_on_count (project) | 0 to 100 ns | 4.4 ns | stop at 96.6 us | 3.6 ns | CI |
@@ -121,22 +122,25 @@ configuration in signoff/ and prints signoff/pending.
 
 ## 6. Cost
 
-`.ci/run` on a clean clone took 80 minutes of wall time (4,776 s,
+`.ci/run` on a clean clone took 40 minutes of wall time (2,376 s,
 2026-12-21, eight cores) and ended with SIGNOFF PASS for ilo_bp and
 SIGNOFF OPEN for tobilo. Nearly all of it is `signoff run
-signoff/tobilo.toml`, whose longest job is the tone bench at tt
-(1.39 ms of the whole macro). That is over the 60-minute budget.
+signoff/tobilo.toml`, whose longest jobs are the power bench at tt (20
+whole-macro lock periods) and the tone bench (43 core lock periods at each
+corner).
 
 `make speed` (runs/speed.txt) measures the CPU cost of a lock period on the
 full-length static (core) and power (whole macro) decks at each corner with
 the sign-off options and the kit's model cards unchanged, on the netlist
 with the drawn ilo_bp. A core lock period costs 41.8 s at tt, 46.0 s at slow
 and 41.9 s at fast, and a whole-macro one 102.6 s at tt and 74.7 s at fast
-(the power deck stops at slow), against targets of 5 s and 12 s. Every looser set of transient options tried stops
-with "timestep too small" (doc/failure_simulator_stops.rst). At this cost
-the static deck's 43 runs, the trim search, the whole-macro wake bench
-(2.5 ms) and the two-tone bench (2.56 ms) run outside CI as recorded
-sweeps, and their rows stay on the pending list.
+(the power deck stops at slow), against targets of 5 s and 12 s. Its
+projection of the CI total predates the tone bench's move to the core deck.
+Every looser set of transient options tried stops with "timestep too small"
+(doc/failure_simulator_stops.rst). At this cost the static deck's 43 runs,
+the trim search, the whole-macro wake bench (2.5 ms) and the two-tone bench
+(2.56 ms of the core) run outside CI as recorded sweeps, and their rows stay
+on the pending list.
 
 ## 7. Documents
 
