@@ -180,7 +180,7 @@ sweep-%: all
 
 CROSSED_CONFIG  := benches/crossed.toml
 CROSSED_CORNERS := ss_high ff_low ff_capw ss_capb
-CROSSED_BENCHES := bias_ratio gm_gain xorpd_duty xorpd_iso aon_seq aon_wake ilo_bp_ratio
+CROSSED_BENCHES := bias_ratio gm_gain xorpd_duty xorpd_iso aon_seq aon_wake ilo_bp_ratio ilo_a2p_ratio
 CROSSED         := $(foreach b,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=crossed-$(b)-%))
 
 .PHONY: crossed $(CROSSED)
