@@ -153,3 +153,11 @@ chgtol 1e-14 halves the cost at fast but stops at tt and slow. An empty
 cell was not run. With the PMOS gate current off in the
 diagnosis copy, the slow run stopped later but still stopped, so the gate
 current is not the only path to the NaN.
+
+The centring deck in CI draws its 30 mV step one lock period after RUN
+rises, where the stopped deck drew it at once. That deck ran through at tt,
+slow and fast, in a pre-run and in CI. Moving the step changes the time
+steps of the whole run, so it also moves where a stop can fall. The step
+was moved after the stop. The later step also keeps the oscillators' start
+out of the step response, and the first sample, which ends before the step,
+is not fitted.
