@@ -54,7 +54,7 @@ operating point failed (doc/failure_simulator_stops.rst).
 |---|---|---|---|---|---|
 | tone_response_typical, modulation at 2.5 kHz, 20 mV (core deck) | at least 3 pts | 3.75 pts | | | CI |
 | tone_response_corners (core deck) | at least 2 pts | 3.75 pts | 2.54 pts | not locked (ILO1 slips) | CI |
-| bandpass_selectivity, 2.5 kHz over 625 Hz | at least 6 dB | not run | not run | not run | sweep tone_pair |
+| bandpass_selectivity, 2.5 kHz over 625 Hz (core deck) | at least 6 dB | no figure: duty spread 1.28 pts about the two-tone fit, above the 1-pt lock limit | no figure: spread 2.02 pts | not run | sweep tone_pair |
 | listen_power, four lock periods before READY | at most 500 nW | 370 nW (VDDA 278 nA, VDDD 11.7 nA, always-on 18.4 nA); the 300 nW stretch row is missed | | | CI |
 | powerdown_current | at most 30 nA | | | 7.79 nA | CI |
 | centring_contraction (project), 30 mV step down from the loop preset | at most 0.85 a lock period | 0.742 | 0.884 | 0.812 (errors scatter, ILO1 slips) | CI |
@@ -67,8 +67,8 @@ operating point failed (doc/failure_simulator_stops.rst).
 | ready_clears_with_en (project) | at most 100 ns | 6.0 ns | stop at 96.6 us | 4.5 ns | CI |
 | ilo2_injection_ratio (project, signoff/ilo_bp.toml, extracted) | 0.24 to 0.30 | 0.269, 0.270 | 0.270, 0.271 | 0.255, 0.258 | CI |
 | static_duty_corners, from the loop preset | at most 8 pts | 49.73 % (drift 0.016 pt a period) | not settled at 1 ms: near 43 %, drifting 0.29 pt a period | not locked | sweep static |
-| loop_stability | at most 0.9 a half period | 0.812 (netlist before the drawn ilo_bp) | not run | not run | sweep loop |
-| oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp) | not run | not run | sweep startup |
+| loop_stability, from the loop preset | at most 0.9 a half period | 0.765 | 0.796 | 0.601 | sweep loop |
+| oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp); the sweep on this netlist was stopped by hand after three of five start states | not run | not run | sweep startup |
 | wakeup_time, wakeup_duty_settled | 1000 us, 5 pts | not finished | not run | not run | sweep wake |
 | static_duty_trimmed, trim spans, offset_sigma | | not run on this netlist | | | sweep trim, static |
 | model_agreement, sequencer rows | | not built | | | |
