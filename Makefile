@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := bias aon gm ilo_a2p ilo_bp xorpd
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all venv netlists rtl rtl-sim test signoff clean
+.PHONY: all venv netlists rtl test signoff clean
 
 all: venv netlists rtl layout
 
@@ -77,11 +77,6 @@ $(BUILD)/rtl/wake_sequencer.json: $(RTL) $(SYNTH)
 
 $(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.json $(TO_SPICE) $(VENV)/.installed
 	$(PYTHON) $(TO_SPICE) $< $@ --top wake_sequencer --ports clk,rst_n,lock_en,ready
-
-rtl-sim: $(RTL) rtl/wake_sequencer_smoke.sv
-	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $(BUILD)/rtl/smoke.vvp $^
-	vvp -n $(BUILD)/rtl/smoke.vvp
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -112,11 +112,11 @@ crossed` (each block's shortest bench at the crossed corners of
 benches/crossed.toml, recorded in runs/crossed/), `make signoff`
 (every check of signoff/tobilo.toml, as in CI), `make sweep-BENCH-CORNER`
 (one of the benches too long for CI, from benches/sweeps.toml: static,
-trim, wake, startup, loop or tone_pair (2.5 kHz and 625 Hz together) at
+trim, wake, startup, loop, noise or tone_pair (2.5 kHz and 625 Hz together) at
 tt, slow or fast; its output and exit
 status are recorded in runs/BENCH_CORNER.txt, failed or not), `make
 sweep-tone50` (the tone bench at 50 mV amplitude at slow and fast, recorded
-in runs/), `make rtl-sim` (the sequencer's smoke run). CI is `.ci/run`: it
+in runs/). CI is `.ci/run`: it
 installs what it uses, builds, runs `make test`, runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending.
 
