@@ -56,6 +56,8 @@ def run_code(code, folder, header, netlist):
     result = static_duty(periods, PERIODS)
     if not result.lock:
         raise SearchError(f"code {code}: not locked: {result.lock.reason}")
+    if not result.settled:
+        raise SearchError(f"code {code}: not settled, drift {result.drift_pts:.4g} points a lock period")
     return result.duty_pct
 
 

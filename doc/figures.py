@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# figures.py   datasheet curves and their tables from the runs
+# ==============================================================================
+"""Writes the datasheet's curves into doc/figures/ from the records in runs/.
+
+    python3 doc/figures.py wake-table WAVEFORM --vdd 1.2 --t-en 15e-6 --source TEXT --out runs/wake_tt_duty.csv
+    python3 doc/figures.py trim-table RUN_FOLDER --vdd 1.2 --source TEXT --out runs/trim_tt_duty.csv
+    python3 doc/figures.py tone-points VALUES_CSV --source TEXT --out runs/tone_points.csv
+    python3 doc/figures.py plots
+
+The first three turn a bench's output or signoff's spec/values.csv into a small
+table in runs/; plots reads only runs/.
+"""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.duty import per_period_duty, static_duty  # noqa: E402
+from measure.waveform import MeasureError, read_table  # noqa: E402
+
+RUNS = ROOT / "runs"
+FIGURES = ROOT / "doc" / "figures"
+WIDTH, HEIGHT, DPI = 5.0, 3.0, 100
+
+
+class FigureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Tables in runs/, each with its generator in its header
+# ------------------------------------------------------------------------------
+
+def write_table(path, header, rows, source):
+    path = Path(path)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {path.name}   written by doc/figures.py from {source}\n")
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such record")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise FigureError(f"{path}: no rows")
+    return rows
+
+
+def wake_table(args):
+    table = read_table(args.waveform, ["v(lock)", "q1", "q2", "v(out)"])
+    periods = per_period_duty(table, args.vdd, "v(lock)", "q1", "q2", "v(out)")
+    locked = periods.locked
+    rows = [(f"{(start - args.t_en) * 1e6:.3f}", f"{duty:.3f}", int(ok))
+            for start, duty, ok in zip(periods.start, periods.duty, locked)]
+    write_table(args.out, ["from_en_us", "duty_pct", "locked"], rows, args.source)
+
+
+def trim_table(args):
+    rows = []
+    for folder in sorted(Path(args.run).glob("code*"), key=lambda path: int(path.name[4:])):
+        table = read_table(folder / "static.txt", ["lock", "q1", "q2", "v(out)"])
+        periods = per_period_duty(table, args.vdd, "lock", "q1", "q2", "v(out)")
+        result = static_duty(periods, args.periods, drift_limit=None)
+        if not result.lock:
+            raise FigureError(f"{folder}: not locked: {result.lock.reason}")
+        rows.append((folder.name[4:], f"{result.duty_pct:.3f}", f"{result.drift_pts:.4f}"))
+    if not rows:
+        raise FigureError(f"{args.run}: no codeN folders")
+    write_table(args.out, ["code", "duty_pct", "drift_pts_per_period"], rows, args.source)
+
+
+def tone_points(args):
+    rows = []
+    with open(args.values) as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] in ("tone_response_corners", "tone_response_typical"):
+                rows.append((row["where"], row["value"], row["netlist"]))
+    if not rows:
+        raise FigureError(f"{args.values}: no tone rows")
+    unique = sorted(set(rows))
+    write_table(args.out, ["corner", "mod_2500_pts", "view"], unique, args.source)
+
+
+# ------------------------------------------------------------------------------
+# Curves
+# ------------------------------------------------------------------------------
+
+def figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axis = plt.subplots(figsize=(WIDTH, HEIGHT), dpi=DPI)
+    axis.grid(True, which="both", alpha=0.3)
+    return plt, fig, axis
+
+
+def save(plt, fig, name, note):
+    fig.text(0.01, 0.01, note, fontsize=6, alpha=0.7)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    fig.savefig(FIGURES / name)
+    plt.close(fig)
+
+
+def response_plot():
+    model = read_rows(RUNS / "model_response_tt.csv")
+    frequency = np.array([float(row["frequency_hz"]) for row in model])
+    modulation = np.array([float(row["mod_pts"]) for row in model])
+    plt, fig, axis = figure()
+    axis.loglog(frequency, modulation, "-", label="model, tt")
+    axis.axvline(16384, color="grey", lw=0.8, ls=":")
+    points = read_rows(RUNS / "tone_points.csv")
+    for row in points:
+        axis.plot(2500, float(row["mod_2500_pts"]), "o",
+                  label=f"transistors, {row['corner']} ({row['view']})")
+    axis.set_xlabel("input frequency (Hz), 20 mV peak")
+    axis.set_ylabel("duty modulation (points)")
+    axis.legend(fontsize=7)
+    save(plt, fig, "response.png",
+         "model: runs/model_response_tt.csv; transistors: runs/tone_points.csv")
+
+
+def trim_plot():
+    rows = read_rows(RUNS / "trim_tt_duty.csv")
+    codes = np.array([int(row["code"]) for row in rows])
+    duty = np.array([float(row["duty_pct"]) for row in rows])
+    order = np.argsort(codes)
+    plt, fig, axis = figure()
+    axis.plot(codes[order], duty[order], "o-")
+    axis.axhline(50, color="grey", lw=0.8, ls=":")
+    axis.set_xlabel("TRIM[3:0] code")
+    axis.set_ylabel("static duty (%)")
+    axis.set_xticks(range(0, 16))
+    save(plt, fig, "trim.png", "schematic, extracted ilo_bp, tt, mean of the last 8 Q1 windows: runs/trim_tt_duty.csv")
+
+
+def wake_plot():
+    rows = read_rows(RUNS / "wake_tt_duty.csv")
+    start = np.array([float(row["from_en_us"]) for row in rows])
+    duty = np.array([float(row["duty_pct"]) for row in rows])
+    locked = np.array([row["locked"] == "1" for row in rows])
+    plt, fig, axis = figure()
+    axis.plot(start[locked], duty[locked], "o", ms=4, label="locked lock periods")
+    if np.any(~locked):
+        axis.plot(start[~locked], duty[~locked], "x", ms=4, label="not locked")
+    axis.axhline(50, color="grey", lw=0.8, ls=":")
+    axis.set_xlabel("time from EN (us)")
+    axis.set_ylabel("duty of each Q1 window (%)")
+    axis.legend(fontsize=7)
+    save(plt, fig, "wake.png", "whole macro, schematic, extracted ilo_bp, tt: runs/wake_tt_duty.csv")
+
+
+def plots(args):
+    failed = []
+    for plot in (response_plot, trim_plot, wake_plot):
+        try:
+            plot()
+            print(f"wrote {plot.__name__[:-5]}.png")
+        except (FigureError, MeasureError, OSError, KeyError, ValueError) as error:
+            failed.append(f"{plot.__name__[:-5]}: {error}")
+    for line in failed:
+        print(f"not written: {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/figures.py", description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    wake = commands.add_parser("wake-table", help="per-period duty of a whole-macro waveform")
+    wake.add_argument("waveform")
+    wake.add_argument("--vdd", type=float, required=True)
+    wake.add_argument("--t-en", type=float, required=True, help="time of the EN rise in the deck, s")
+    wake.add_argument("--source", required=True, help="the run that wrote the waveform")
+    wake.add_argument("--out", required=True)
+
+    trim = commands.add_parser("trim-table", help="duty at each code of a trim run, settled or not")
+    trim.add_argument("run", help="the trim bench's run folder, holding codeN/static.txt")
+    trim.add_argument("--vdd", type=float, required=True)
+    trim.add_argument("--periods", type=int, default=8)
+    trim.add_argument("--source", required=True, help="the run that wrote the folders")
+    trim.add_argument("--out", required=True)
+
+    points = commands.add_parser("tone-points", help="tone rows of signoff's spec/values.csv")
+    points.add_argument("values")
+    points.add_argument("--source", required=True, help="the signoff run that wrote the values")
+    points.add_argument("--out", required=True)
+
+    commands.add_parser("plots", help="every curve, from runs/")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "wake-table":
+            wake_table(args)
+        elif args.command == "trim-table":
+            trim_table(args)
+        elif args.command == "tone-points":
+            tone_points(args)
+        else:
+            return plots(args)
+    except (FigureError, MeasureError, OSError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
