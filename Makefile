@@ -169,6 +169,24 @@ sweep-%: all
 	$(call record_sim,$(SWEEP_CONFIG),$*,runs/$$bench"_"$$corner.txt)
 
 # ------------------------------------------------------------------------------
+# Model frequency response at one corner, recorded in runs/
+# ------------------------------------------------------------------------------
+# The model bench at that corner, then the model's sweep from the parameters
+# that its block runs printed. The CSV is written even when the bench's core
+# run fails, and the target then fails.
+
+MODEL_RESPONSE := $(foreach corner,tt slow fast,model-response-$(corner))
+.PHONY: $(MODEL_RESPONSE)
+
+$(MODEL_RESPONSE): model-response-%: all
+	@mkdir -p runs $(BUILD)/jobs
+	@signoff sim signoff/tobilo.toml model --corner $* --samples 0 --out $(BUILD)/signoff/model_$* \
+	    > $(BUILD)/jobs/model_$*.log 2>&1; status=$$?; cat $(BUILD)/jobs/model_$*.log; \
+	 $(PYTHON) model/response.py $(BUILD)/signoff/model_$*/spec/model/$*/command.log \
+	    --out runs/model_response_$*.csv --work $(BUILD)/model_response_$* || exit 1; \
+	 [ $$status -eq 0 ] || { echo "model-response-$*: the model bench exited $$status"; exit $$status; }
+
+# ------------------------------------------------------------------------------
 # Crossed corners: each block's shortest bench, recorded in runs/crossed/
 # ------------------------------------------------------------------------------
 # A failed run is recorded like a passed one, and the next case runs.

@@ -6,10 +6,10 @@
 
     python3 doc/figures.py wake-table WAVEFORM --vdd 1.2 --t-en 15e-6 --source TEXT --out runs/wake_tt_duty.csv
     python3 doc/figures.py trim-table RUN_FOLDER --vdd 1.2 --source TEXT --out runs/trim_tt_duty.csv
-    python3 doc/figures.py tone-points VALUES_CSV --source TEXT --out runs/tone_points.csv
+    python3 doc/figures.py tone-points SPEC_TONE_FOLDER --view schematic --source TEXT --out runs/tone_points.csv
     python3 doc/figures.py plots
 
-The first three turn a bench's output or signoff's spec/values.csv into a small
+The first three turn a bench's output into a small
 table in runs/; plots reads only runs/.
 """
 
@@ -85,14 +85,16 @@ def trim_table(args):
 
 def tone_points(args):
     rows = []
-    with open(args.values) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] in ("tone_response_corners", "tone_response_typical"):
-                rows.append((row["where"], row["value"], row["netlist"]))
+    for folder in sorted(Path(args.tone).iterdir()):
+        post = folder / "post.log"
+        if not post.is_file():
+            continue
+        found = re.findall(r"^mod_2500_pts\s*=\s*([-+.\deE]+)\s*$", post.read_text(), re.M)
+        if len(found) == 1:
+            rows.append((folder.name, found[0], args.view))
     if not rows:
-        raise FigureError(f"{args.values}: no tone rows")
-    unique = sorted(set(rows))
-    write_table(args.out, ["corner", "mod_2500_pts", "view"], unique, args.source)
+        raise FigureError(f"{args.tone}: no corner printed mod_2500_pts")
+    write_table(args.out, ["corner", "mod_2500_pts", "view"], rows, args.source)
 
 
 # ------------------------------------------------------------------------------
@@ -117,11 +119,12 @@ def save(plt, fig, name, note):
 
 
 def response_plot():
-    model = read_rows(RUNS / "model_response_tt.csv")
-    frequency = np.array([float(row["frequency_hz"]) for row in model])
-    modulation = np.array([float(row["mod_pts"]) for row in model])
     plt, fig, axis = figure()
-    axis.loglog(frequency, modulation, "-", label="model, tt")
+    for corner, style in (("tt", "-"), ("slow", "--"), ("fast", ":")):
+        model = read_rows(RUNS / f"model_response_{corner}.csv")
+        frequency = np.array([float(row["frequency_hz"]) for row in model])
+        modulation = np.array([float(row["mod_pts"]) for row in model])
+        axis.loglog(frequency, modulation, style, label=f"model, {corner}")
     axis.axvline(16384, color="grey", lw=0.8, ls=":")
     points = read_rows(RUNS / "tone_points.csv")
     for row in points:
@@ -131,7 +134,7 @@ def response_plot():
     axis.set_ylabel("duty modulation (points)")
     axis.legend(fontsize=7)
     save(plt, fig, "response.png",
-         "model: runs/model_response_tt.csv; transistors: runs/tone_points.csv")
+         "model: runs/model_response_*.csv; transistors: runs/tone_points.csv")
 
 
 def trim_plot():
@@ -199,8 +202,9 @@ def main(argv=None):
     trim.add_argument("--source", required=True, help="the run that wrote the folders")
     trim.add_argument("--out", required=True)
 
-    points = commands.add_parser("tone-points", help="tone rows of signoff's spec/values.csv")
-    points.add_argument("values")
+    points = commands.add_parser("tone-points", help="mod_2500_pts of each corner of a tone bench run")
+    points.add_argument("tone", help="signoff's spec/tone folder, one folder a corner")
+    points.add_argument("--view", required=True, help="schematic or extracted")
     points.add_argument("--source", required=True, help="the signoff run that wrote the values")
     points.add_argument("--out", required=True)
 
