@@ -10,12 +10,14 @@ turn the input into phase and band-pass it; the output is the duty cycle of
 an XOR square wave, which rests at 50 % with no tone. The channel listens
 under 500 nW, wakes within 1 ms and draws at most 30 nA in power-down.
 
-This is a first cut. Every block is a transistor schematic, simulated at
-the typical, slow and fast corners, and ilo_bp (ILO2 with the replica and
-the capacitor array) is drawn, checked and extracted; every bench simulates
-its extracted netlist. The real-number model, the sequencer's own bench,
-reset test and layout flow are not built. signoff/pending lists what is
-open, with each unmet figure.
+Every block is a transistor schematic, simulated at the typical, slow and
+fast corners, and ilo_bp (ILO2 with the replica and the capacitor array) is
+drawn, checked and extracted; every bench simulates its extracted netlist.
+A real-number SystemVerilog model takes its parameters from block runs at
+each corner and is compared with the transistor core. The wake sequencer
+has a self-checking bench, a reset test and a routed layout from the stock
+OpenROAD flow. The datasheet is doc/datasheet.rst. signoff/pending lists
+what is open, with each unmet figure.
 
 ## 2. Block diagram
 
@@ -71,7 +73,10 @@ operating point failed (doc/failure_simulator_stops.rst).
 | oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp); the sweep on this netlist was stopped by hand after three of five start states | not run | not run | sweep startup |
 | wakeup_time, wakeup_duty_settled | 1000 us, 5 pts | not finished | not run | not run | sweep wake |
 | static_duty_trimmed, trim spans, offset_sigma | | not run on this netlist | | | sweep trim, static |
-| model_agreement, sequencer rows | | not built | | | |
+| model_agreement, real-number model against the core static duty | at most 3 pts | 0.91 pts (model 48.82 %, core 49.73 %) | no figure: core static not settled (model 47.28 %) | no figure: core not locked (model 64.88 %) | CI model |
+| sequencer_bench, sequencer_reset (Icarus, RTL in the wake-up model) | 0 | 0 failures, 0 unknown outputs | | | CI logic |
+| sequencer_routed, slacks (stock OpenROAD flow, 5 % derate) | 0, at least 0 ns | 0 violations | setup 24,413 ns, hold 0.418 ns | setup 24,414 ns, hold 0.177 ns | CI flow |
+| ilo1_injection_ratio (project), r1 of ilo_a2p | at least 0.40 | 0.502 | 0.502 | 0.484 | CI |
 
 The core at tt draws 288 nA in the static bench with the extracted ilo_bp,
 against 187 nA with the same ilo_bp as a schematic (sweep static, tt, and
@@ -82,13 +87,17 @@ fast (aon_wake, CI). The planted fault driver_gate (the OUT driver's NMOS
 gate on X) is caught by xorpd_out_isolated, replica_mirror_width (the
 replica mirror drawn at 3.2 um) by ilo2_replica_ratio_typical, and
 cinj_wrong_side (a C_INJ unit landed on the wrong side) by LVS of
-signoff/ilo_bp.toml.
+signoff/ilo_bp.toml, ilo1_cinj_size (ILO1's C_INJ drawn at ILO2's size) by
+ilo1_injection_ratio, and ready_count_short (the sequencer's count compared
+at 27) by sequencer_bench.
 
 ## 4. Tools
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice, xschem, klayout, yosys (with read_slang built in), iverilog and Python 3
-with venv; PDK_ROOT holds the IHP SG13G2 kit. `signoff run
+ngspice, xschem, klayout, yosys (with read_slang built in), iverilog,
+openroad with the stock OpenROAD flow in FLOW_HOME (its Python, PYTHON_EXE,
+needs PyYAML, which CI installs), and Python 3 with venv; PDK_ROOT holds the
+IHP SG13G2 kit. `signoff run
 signoff/tobilo.toml` judges the design; its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending, which CI prints.
@@ -116,7 +125,10 @@ trim, wake, startup, loop, noise or tone_pair (2.5 kHz and 625 Hz together) at
 tt, slow or fast; its output and exit
 status are recorded in runs/BENCH_CORNER.txt, failed or not), `make
 sweep-tone50` (the tone bench at 50 mV amplitude at slow and fast, recorded
-in runs/). CI is `.ci/run`: it
+in runs/), `make model-response-CORNER` (the model bench at one corner and
+the model's frequency response, runs/model_response_CORNER.csv). The
+datasheet's curves are drawn by `python3 doc/figures.py plots` from runs/
+(matplotlib, from `build/venv/bin/pip install -r doc/requirements.txt`). CI is `.ci/run`: it
 installs what it uses, builds, runs `make test`, runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending.
 
@@ -144,6 +156,7 @@ on the pending list.
 
 ## 7. Documents
 
-doc/design_review.rst holds the review table of the plan; the other notes
+doc/datasheet.rst is the datasheet. doc/design_review.rst holds the
+review table of the plan; the other notes
 in doc/ each record a design failure met while building, with its cause
 and fix.
