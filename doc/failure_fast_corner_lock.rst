@@ -50,3 +50,50 @@ Run ILO1 alone at fast and tt with the unit current that the loop sets at
 each corner, and compare its free-running frequency with the lock clock and
 the transconductor's sink with its tt share. The pending rows stay until
 then.
+
+5. Block runs of the model bench
+--------------------------------
+
+The model bench (benches/model.py, signoff sim at tt, slow and fast,
+schematic with the extracted ilo_bp) now measures these parts apart. The
+table below gives each as a share of the replica's, which the centring loop
+holds at its charge to trip in one half lock period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Share
+     - tt
+     - slow
+     - fast
+   * - ILO1 node charge to trip, C_node V_INV over the replica's
+     - 0.840
+     - 0.851
+     - 0.857
+   * - ILO1 master over the replica master (bias cell, k1)
+     - 1.494
+     - 1.501
+     - 1.483
+   * - transconductor standing sink over the replica current
+     - 0.455
+     - 0.457
+     - 0.575
+   * - ILO1 free half period over the lock half period
+     - 0.808
+     - 0.815
+     - 0.944
+   * - ILO1 lag after the LOCK rise, model
+     - 76 degrees
+     - 80 degrees
+     - 150 degrees
+
+ILO1's own node follows the replica within 2 % at every corner. The
+transconductor's standing sink, though, takes 0.575 of the replica current
+at fast against 0.455 at tt and slow, so ILO1's net charging current falls
+by 13 % against the replica there. The model then puts ILO1 150 degrees
+after the LOCK rise, 30 degrees from the end of its lock range, where the
+static bench shows it slipping. At tt the model's 76 degrees agrees with
+the static bench's 77.5 degrees. The fix is a transconductor tail whose
+standing sink keeps its share of the replica current at fast; it has not
+been designed yet.
