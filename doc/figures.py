@@ -30,6 +30,7 @@ from measure.waveform import MeasureError, read_table  # noqa: E402
 RUNS = ROOT / "runs"
 FIGURES = ROOT / "doc" / "figures"
 WIDTH, HEIGHT, DPI = 5.0, 3.0, 100
+READY_US = 906.5
 
 
 class FigureError(Exception):
@@ -61,11 +62,12 @@ def read_rows(path):
 
 
 def wake_table(args):
-    table = read_table(args.waveform, ["v(lock)", "q1", "q2", "v(out)"])
-    periods = per_period_duty(table, args.vdd, "v(lock)", "q1", "q2", "v(out)")
+    table = read_table(args.waveform, [args.lock_column, "q1", "q2", args.out_column])
+    periods = per_period_duty(table, args.vdd, args.lock_column, "q1", "q2", args.out_column)
     locked = periods.locked
     rows = [(f"{(start - args.t_en) * 1e6:.3f}", f"{duty:.3f}", int(ok))
-            for start, duty, ok in zip(periods.start, periods.duty, locked)]
+            for start, stop, duty, ok in zip(periods.start, periods.stop, periods.duty, locked)
+            if args.until is None or stop <= args.until]
     write_table(args.out, ["from_en_us", "duty_pct", "locked"], rows, args.source)
 
 
@@ -164,7 +166,8 @@ def wake_plot():
     axis.set_xlabel("time from EN (us)")
     axis.set_ylabel("duty of each Q1 window (%)")
     axis.legend(fontsize=7)
-    save(plt, fig, "wake.png", "whole macro, schematic, extracted ilo_bp, tt: runs/wake_tt_duty.csv")
+    axis.axvline(READY_US, color="grey", lw=0.8, ls="--")
+    save(plt, fig, "wake.png", "whole macro, schematic, extracted ilo_bp, tt: runs/wake_tt_duty.csv; dashed: READY")
 
 
 def plots(args):
@@ -192,6 +195,9 @@ def main(argv=None):
     wake.add_argument("waveform")
     wake.add_argument("--vdd", type=float, required=True)
     wake.add_argument("--t-en", type=float, required=True, help="time of the EN rise in the deck, s")
+    wake.add_argument("--until", type=float, help="last time to keep, s (the first EN fall)")
+    wake.add_argument("--lock-column", default="v(lock)")
+    wake.add_argument("--out-column", default="v(out)")
     wake.add_argument("--source", required=True, help="the run that wrote the waveform")
     wake.add_argument("--out", required=True)
 
