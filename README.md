@@ -71,8 +71,10 @@ operating point failed (doc/failure_simulator_stops.rst).
 | static_duty_corners, from the loop preset | at most 8 pts | 49.73 % (drift 0.016 pt a period) | not settled at 1 ms: near 43 %, drifting 0.29 pt a period | not locked | sweep static |
 | loop_stability, from the loop preset | at most 0.9 a half period | 0.765 | 0.796 | 0.601 | sweep loop |
 | oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp); the sweep on this netlist was stopped by hand after three of five start states | not run | not run | sweep startup |
-| wakeup_time, wakeup_duty_settled | 1000 us, 5 pts | not finished | not run | not run | sweep wake |
-| static_duty_trimmed, trim spans, offset_sigma | | not run on this netlist | | | sweep trim, static |
+| wakeup_time, whole macro from cold | at most 1000 us | 906.5 and 908.2 us, met | not run | not run | sweep wake |
+| wakeup_duty_settled | at most 5 pts | no figure: the deck's final window has not settled; 49.64 % at READY against 49.73 % static | not run | not run | sweep wake |
+| static_duty_trimmed, trim spans | at most 2 pts; at least 12 pts | no search figure (codes unsettled at 1 ms); code 9 gives 0.27 pts; spans 18.1 and 15.5 pts, unsettled | not run | not run | sweep trim, static |
+| offset_sigma | at most 4 pts | not run | | | sweep static |
 | model_agreement, real-number model against the core static duty | at most 3 pts | 0.91 pts (model 48.82 %, core 49.73 %) | no figure: core static not settled (model 47.28 %) | no figure: core not locked (model 64.88 %) | CI model |
 | sequencer_bench, sequencer_reset (Icarus, RTL in the wake-up model) | 0 | 0 failures, 0 unknown outputs | | | CI logic |
 | sequencer_routed, slacks (stock OpenROAD flow, 5 % derate) | 0, at least 0 ns | 0 violations | setup 24,413 ns, hold 0.418 ns | setup 24,414 ns, hold 0.177 ns | CI flow |
