@@ -97,3 +97,43 @@ static bench shows it slipping. At tt the model's 76 degrees agrees with
 the static bench's 77.5 degrees. The fix is a transconductor tail whose
 standing sink keeps its share of the replica current at fast; it has not
 been designed yet.
+
+6. Fourth attempt: ILO1 master widened
+--------------------------------------
+
+Following section 5, the ILO1 master of the bias cell was widened from
+10u/20u to 10.5u/20u in a copy of the design, which the model places at
+47 degrees at tt and 112 degrees at fast. The copy was run with signoff sim
+(schematic with the extracted ilo_bp) and is not landed. The results are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Run
+     - 10u/20u (landed)
+     - 10.5u/20u (copy)
+   * - static, fast
+     - Q1 drops edges, spread 2.7 points
+     - one Q1 and one Q2 edge in every lock period from the fourth,
+       ILO1 at 104 degrees, last 8 windows 51.5 to 53.0 %, spread 1.17
+       points, so still no static value
+   * - tone, fast
+     - not locked, Q1 slips
+     - edges locked, residual 1.29 points about the fit, so no
+       modulation figure
+   * - static, tt
+     - 49.73 %, drift 0.016 point a period, ILO1 at 77.5 degrees
+     - 49.86 %, drift 0.023 point a period (above the 0.02 limit), ILO1
+       at 51 degrees
+   * - tone, tt
+     - 3.75 points
+     - 3.12 points
+
+The wider master ends the slip at fast, as the model predicts, but it costs
+a sixth of the modulation at tt, where ILO1 moves toward the early end of
+its range, and neither fast row gets a figure, because the duty still
+spreads more than 1 point. The design keeps 10u/20u. A transconductor
+whose standing sink keeps its share of the replica current at every corner
+remains the fix to build, because it moves ILO1 at fast alone.
