@@ -136,17 +136,18 @@ configuration in signoff/ and prints signoff/pending.
 
 ## 6. Cost
 
-`.ci/run` on a clean clone of ec57bef took 80 minutes of wall time
-(4,799 s, 2026-12-21, eight cores, with three other simulations sharing
-the machine) and ended with SIGNOFF PASS for ilo_bp and SIGNOFF OPEN for
-tobilo. Nearly all of it is `signoff run signoff/tobilo.toml` (4,434 s for
-its spec check), whose longest jobs are the power bench at tt (20
-whole-macro lock periods), the tone bench (43 core lock periods at each
-corner), the centring bench and the model bench (block runs and a 1 ms
-core static run at each corner). The model bench runs up to three ngspice
-processes at once, so the first wave of jobs holds more processes than
-cores. The run before the model bench was added took 40 minutes with
-nothing else running.
+`.ci/run` on a clean clone of 5c283a5 took 78 minutes of wall time
+(4,661 s, 2026-12-21, eight cores, nothing else running) and ended with
+SIGNOFF PASS for ilo_bp and SIGNOFF OPEN for tobilo, over the 60-minute
+budget. Nearly all of it is `signoff run signoff/tobilo.toml` (4,226 s for
+its spec check and 156 s for its four faults), whose longest jobs are the
+power bench at tt (20 whole-macro lock periods), the tone bench (43 core
+lock periods at each corner), the centring bench and the model bench
+(block runs and a 1 ms core static run at each corner). The model bench
+runs up to three ngspice processes at once, so the first wave of jobs holds
+more processes than cores, and the centring runs at slow and fast start
+only when it ends. The run before the model bench was added took 40
+minutes.
 
 `make speed` (runs/speed.txt) measures the CPU cost of a lock period on the
 full-length static (core) and power (whole macro) decks at each corner with
