@@ -138,18 +138,21 @@ configuration in signoff/ and prints signoff/pending.
 
 ## 6. Cost
 
-`.ci/run` on a clean clone of 5c283a5 took 78 minutes of wall time
-(4,661 s, 2026-12-21, eight cores, nothing else running) and ended with
-SIGNOFF PASS for ilo_bp and SIGNOFF OPEN for tobilo, over the 60-minute
-budget. Nearly all of it is `signoff run signoff/tobilo.toml` (4,226 s for
-its spec check and 156 s for its four faults), whose longest jobs are the
-power bench at tt (20 whole-macro lock periods), the tone bench (43 core
-lock periods at each corner), the centring bench and the model bench
-(block runs and a 1 ms core static run at each corner). The model bench
-runs up to three ngspice processes at once, so the first wave of jobs holds
-more processes than cores, and the centring runs at slow and fast start
-only when it ends. The run before the model bench was added took 40
-minutes.
+`.ci/run` on a clean clone of a80ced8 with the stock ngspice build
+(FARM_NGSPICE=0) took 24.5 minutes of wall time (1,468 s, 2026-12-22,
+eight cores, nothing else running) and ended with SIGNOFF PASS for ilo_bp
+and SIGNOFF OPEN for tobilo, with 4 of 4 faults caught. An earlier clean
+run of 5c283a5, with the same circuits and benches, took 78 minutes (4,661
+s) on 2026-12-21, so the wall time varies by a factor of three from run to
+run; the cause was not traced. Nearly all of it is `signoff run
+signoff/tobilo.toml` (1,315 s for its spec check and 50 s for its four
+faults), whose longest jobs are the power bench at tt (20 whole-macro lock
+periods), the tone bench (43 core lock periods at each corner), the
+centring bench and the model bench (block runs and a 1 ms core static run
+at each corner). The model bench runs up to three ngspice processes at
+once, so the first wave of jobs holds more processes than cores, and the
+centring runs at slow and fast start only when it ends. The run before the
+model bench was added took 40 minutes.
 
 `make speed` (runs/speed.txt) measures the CPU cost of a lock period on the
 full-length static (core) and power (whole macro) decks at each corner with
