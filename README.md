@@ -47,7 +47,8 @@ what is open, with each unmet figure.
 
 The figures below are from the transistor schematics, with the extracted
 ilo_bp in every bench. "CI" is `signoff run signoff/tobilo.toml` in
-`.ci/run` on a clean clone (2026-12-21); a sweep is
+`.ci/run` on a clean clone (2026-12-21; the clean run of a80ced8 on
+2026-12-22 gave the same figures); a sweep is
 `make sweep-BENCH-CORNER`, recorded in runs/BENCH_CORNER.txt. "Stop" means
 that ngspice stopped with "timestep too small" and "no start" that the
 operating point failed (doc/failure_simulator_stops.rst). "No recorded
@@ -142,8 +143,8 @@ configuration in signoff/ and prints signoff/pending.
 (FARM_NGSPICE=0) took 24.5 minutes of wall time (1,468 s, 2026-12-22,
 eight cores, nothing else running) and ended with SIGNOFF PASS for ilo_bp
 and SIGNOFF OPEN for tobilo, with 4 of 4 faults caught. An earlier clean
-run of 5c283a5, with the same circuits and benches, took 78 minutes (4,661
-s) on 2026-12-21, so the wall time varies by a factor of three from run to
+run of 5c283a5, with the same circuits and benches, took 78 minutes
+(4,661 s) on 2026-12-21, so the wall time varies by a factor of three from run to
 run; the cause was not traced. Nearly all of it is `signoff run
 signoff/tobilo.toml` (1,315 s for its spec check and 50 s for its four
 faults), whose longest jobs are the power bench at tt (20 whole-macro lock
