@@ -187,13 +187,14 @@ $(MODEL_RESPONSE): model-response-%: all
 	 [ $$status -eq 0 ] || { echo "model-response-$*: the model bench exited $$status"; exit $$status; }
 
 # ------------------------------------------------------------------------------
-# Crossed corners: each block's shortest bench, recorded in runs/crossed/
+# Crossed corners: each block's shortest bench and the core's static deck,
+# recorded in runs/crossed/
 # ------------------------------------------------------------------------------
 # A failed run is recorded like a passed one, and the next case runs.
 
 CROSSED_CONFIG  := benches/crossed.toml
-CROSSED_CORNERS := ss_high ff_low ff_capw ss_capb
-CROSSED_BENCHES := bias_ratio gm_gain xorpd_duty xorpd_iso aon_seq aon_wake ilo_bp_ratio ilo_a2p_ratio
+CROSSED_CORNERS := ss_high ff_low ff_cold ff_capw ss_capb
+CROSSED_BENCHES := bias_ratio gm_gain xorpd_duty xorpd_iso aon_seq aon_wake ilo_bp_ratio ilo_a2p_ratio static
 CROSSED         := $(foreach b,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=crossed-$(b)-%))
 
 .PHONY: crossed $(CROSSED)

@@ -152,91 +152,202 @@ C {lab_pin.sym} 980 -80 0 0 {name=l305 lab=RUN}
 C {lab_pin.sym} 1020 -50 0 1 {name=l306 lab=VD}
 C {lab_pin.sym} 1020 -80 0 1 {name=l307 lab=VSS}
 T {T-switch: TGM held at VD while RUN is high, so the open halves facing VLOOPC see millivolts} 1040 -20 0 0 0.2 0.2 {}
-T {trim on ILO2 after the loop, a low TRIM bit adds its step} 1200 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MT0A l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -590 0 1 {name=l59 lab=VDDA}
-C {lab_pin.sym} 1180 -560 0 0 {name=l60 lab=VLOOP}
-C {lab_pin.sym} 1220 -530 0 1 {name=l61 lab=T0M}
-C {lab_pin.sym} 1220 -560 0 1 {name=l62 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -440 0 0 {name=MT0B l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -470 0 1 {name=l63 lab=T0M}
-C {lab_pin.sym} 1180 -440 0 0 {name=l64 lab=VLOOP}
-C {lab_pin.sym} 1220 -410 0 1 {name=l65 lab=T0}
-C {lab_pin.sym} 1220 -440 0 1 {name=l66 lab=VDDA}
-T {0.5 % of ILO2, two 1 % units in series} 1240 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -560 0 0 {name=MT1 l=47u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -590 0 1 {name=l67 lab=VDDA}
-C {lab_pin.sym} 1480 -560 0 0 {name=l68 lab=VLOOP}
-C {lab_pin.sym} 1520 -530 0 1 {name=l69 lab=T1}
-C {lab_pin.sym} 1520 -560 0 1 {name=l70 lab=VDDA}
-T {1 %, 0.15u/47u} 1540 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -440 0 0 {name=MT2 l=47u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -470 0 1 {name=l71 lab=VDDA}
-C {lab_pin.sym} 1480 -440 0 0 {name=l72 lab=VLOOP}
-C {lab_pin.sym} 1520 -410 0 1 {name=l73 lab=T2}
-C {lab_pin.sym} 1520 -440 0 1 {name=l74 lab=VDDA}
-T {2 %} 1540 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -320 0 0 {name=MT3 l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -350 0 1 {name=l75 lab=VDDA}
-C {lab_pin.sym} 1480 -320 0 0 {name=l76 lab=VLOOP}
-C {lab_pin.sym} 1520 -290 0 1 {name=l77 lab=T3}
-C {lab_pin.sym} 1520 -320 0 1 {name=l78 lab=VDDA}
-T {4 %} 1540 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -560 0 0 {name=MS0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -590 0 1 {name=l79 lab=T0}
-C {lab_pin.sym} 1780 -560 0 0 {name=l80 lab=TRIM0}
-C {lab_pin.sym} 1820 -530 0 1 {name=l81 lab=ICH2}
-C {lab_pin.sym} 1820 -560 0 1 {name=l82 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -440 0 0 {name=MS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -470 0 1 {name=l83 lab=T1}
-C {lab_pin.sym} 1780 -440 0 0 {name=l84 lab=TRIM1}
-C {lab_pin.sym} 1820 -410 0 1 {name=l85 lab=ICH2}
-C {lab_pin.sym} 1820 -440 0 1 {name=l86 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -320 0 0 {name=MS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -350 0 1 {name=l87 lab=T2}
-C {lab_pin.sym} 1780 -320 0 0 {name=l88 lab=TRIM2}
-C {lab_pin.sym} 1820 -290 0 1 {name=l89 lab=ICH2}
-C {lab_pin.sym} 1820 -320 0 1 {name=l90 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MS3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -230 0 1 {name=l91 lab=T3}
-C {lab_pin.sym} 1780 -200 0 0 {name=l92 lab=TRIM3}
-C {lab_pin.sym} 1820 -170 0 1 {name=l93 lab=ICH2}
-C {lab_pin.sym} 1820 -200 0 1 {name=l94 lab=VDDA}
-T {trim switches, an open one leaves its unit off} 1840 -250 0 0 0.2 0.2 {}
+T {trim on ILO2 after the loop, a low TRIM bit adds its step; every unit is one 0.6u/47u device, 4.9 % of ILO2 at tt} 1200 -700 0 0 0.25 0.25 {}
+T {bit k is 2^(3-k) units in series, so the four steps stay binary at every corner; 0.6u units move less against the 6.44u master from tt to fast than 0.15u ones} 1200 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -580 0 0 {name=MT3A l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -610 0 1 {name=l_MT3A_s lab=VDDA}
+C {lab_pin.sym} 1180 -580 0 0 {name=l_MT3A_g lab=G3}
+C {lab_pin.sym} 1220 -550 0 1 {name=l_MT3A_d lab=ICH2}
+C {lab_pin.sym} 1220 -580 0 1 {name=l_MT3A_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -580 0 0 {name=MT2A l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -610 0 1 {name=l_MT2A_s lab=VDDA}
+C {lab_pin.sym} 1340 -580 0 0 {name=l_MT2A_g lab=G2}
+C {lab_pin.sym} 1380 -550 0 1 {name=l_MT2A_d lab=T2S1}
+C {lab_pin.sym} 1380 -580 0 1 {name=l_MT2A_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -580 0 0 {name=MT2B l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -610 0 1 {name=l_MT2B_s lab=T2S1}
+C {lab_pin.sym} 1500 -580 0 0 {name=l_MT2B_g lab=G2}
+C {lab_pin.sym} 1540 -550 0 1 {name=l_MT2B_d lab=ICH2}
+C {lab_pin.sym} 1540 -580 0 1 {name=l_MT2B_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -580 0 0 {name=MT1A l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -610 0 1 {name=l_MT1A_s lab=VDDA}
+C {lab_pin.sym} 1660 -580 0 0 {name=l_MT1A_g lab=G1}
+C {lab_pin.sym} 1700 -550 0 1 {name=l_MT1A_d lab=T1S1}
+C {lab_pin.sym} 1700 -580 0 1 {name=l_MT1A_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -580 0 0 {name=MT1B l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -610 0 1 {name=l_MT1B_s lab=T1S1}
+C {lab_pin.sym} 1820 -580 0 0 {name=l_MT1B_g lab=G1}
+C {lab_pin.sym} 1860 -550 0 1 {name=l_MT1B_d lab=T1S2}
+C {lab_pin.sym} 1860 -580 0 1 {name=l_MT1B_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -580 0 0 {name=MT1C l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -610 0 1 {name=l_MT1C_s lab=T1S2}
+C {lab_pin.sym} 1980 -580 0 0 {name=l_MT1C_g lab=G1}
+C {lab_pin.sym} 2020 -550 0 1 {name=l_MT1C_d lab=T1S3}
+C {lab_pin.sym} 2020 -580 0 1 {name=l_MT1C_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -580 0 0 {name=MT1D l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -610 0 1 {name=l_MT1D_s lab=T1S3}
+C {lab_pin.sym} 2140 -580 0 0 {name=l_MT1D_g lab=G1}
+C {lab_pin.sym} 2180 -550 0 1 {name=l_MT1D_d lab=ICH2}
+C {lab_pin.sym} 2180 -580 0 1 {name=l_MT1D_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -580 0 0 {name=MT0A l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -610 0 1 {name=l_MT0A_s lab=VDDA}
+C {lab_pin.sym} 2300 -580 0 0 {name=l_MT0A_g lab=G0}
+C {lab_pin.sym} 2340 -550 0 1 {name=l_MT0A_d lab=T0S1}
+C {lab_pin.sym} 2340 -580 0 1 {name=l_MT0A_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -440 0 0 {name=MT0B l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -470 0 1 {name=l_MT0B_s lab=T0S1}
+C {lab_pin.sym} 1180 -440 0 0 {name=l_MT0B_g lab=G0}
+C {lab_pin.sym} 1220 -410 0 1 {name=l_MT0B_d lab=T0S2}
+C {lab_pin.sym} 1220 -440 0 1 {name=l_MT0B_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -440 0 0 {name=MT0C l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -470 0 1 {name=l_MT0C_s lab=T0S2}
+C {lab_pin.sym} 1340 -440 0 0 {name=l_MT0C_g lab=G0}
+C {lab_pin.sym} 1380 -410 0 1 {name=l_MT0C_d lab=T0S3}
+C {lab_pin.sym} 1380 -440 0 1 {name=l_MT0C_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -440 0 0 {name=MT0D l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -470 0 1 {name=l_MT0D_s lab=T0S3}
+C {lab_pin.sym} 1500 -440 0 0 {name=l_MT0D_g lab=G0}
+C {lab_pin.sym} 1540 -410 0 1 {name=l_MT0D_d lab=T0S4}
+C {lab_pin.sym} 1540 -440 0 1 {name=l_MT0D_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -440 0 0 {name=MT0E l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -470 0 1 {name=l_MT0E_s lab=T0S4}
+C {lab_pin.sym} 1660 -440 0 0 {name=l_MT0E_g lab=G0}
+C {lab_pin.sym} 1700 -410 0 1 {name=l_MT0E_d lab=T0S5}
+C {lab_pin.sym} 1700 -440 0 1 {name=l_MT0E_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -440 0 0 {name=MT0F l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -470 0 1 {name=l_MT0F_s lab=T0S5}
+C {lab_pin.sym} 1820 -440 0 0 {name=l_MT0F_g lab=G0}
+C {lab_pin.sym} 1860 -410 0 1 {name=l_MT0F_d lab=T0S6}
+C {lab_pin.sym} 1860 -440 0 1 {name=l_MT0F_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -440 0 0 {name=MT0G l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -470 0 1 {name=l_MT0G_s lab=T0S6}
+C {lab_pin.sym} 1980 -440 0 0 {name=l_MT0G_g lab=G0}
+C {lab_pin.sym} 2020 -410 0 1 {name=l_MT0G_d lab=T0S7}
+C {lab_pin.sym} 2020 -440 0 1 {name=l_MT0G_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -440 0 0 {name=MT0H l=47u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -470 0 1 {name=l_MT0H_s lab=T0S7}
+C {lab_pin.sym} 2140 -440 0 0 {name=l_MT0H_g lab=G0}
+C {lab_pin.sym} 2180 -410 0 1 {name=l_MT0H_d lab=ICH2}
+C {lab_pin.sym} 2180 -440 0 1 {name=l_MT0H_b lab=VDDA}
+T {MT3A: bit 3, 4.9 %; MT2A-B: bit 2, 2.5 %; MT1A-D: bit 1, 1.2 %; MT0A-H: bit 0, 0.6 % (tt, bias_ratio bench)} 1200 -360 0 0 0.2 0.2 {}
+T {gate switches: a low bit ties its units' gate G to VLOOP (MS), a high bit ties it to VDDA (MH), so no switch sits in the ICH2 path} 1200 -320 0 0 0.25 0.25 {}
+T {and neither an off switch leakage nor a switch gate current reaches ILO2 at 70 C; 0.3u/0.5u, closed well below a lock period} 1200 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -220 0 0 {name=MS0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -250 0 1 {name=l_MS0_s lab=VLOOP}
+C {lab_pin.sym} 1180 -220 0 0 {name=l_MS0_g lab=TRIM0}
+C {lab_pin.sym} 1220 -190 0 1 {name=l_MS0_d lab=G0}
+C {lab_pin.sym} 1220 -220 0 1 {name=l_MS0_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -220 0 0 {name=MH0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -250 0 1 {name=l_MH0_s lab=VDDA}
+C {lab_pin.sym} 1340 -220 0 0 {name=l_MH0_g lab=TRN0}
+C {lab_pin.sym} 1380 -190 0 1 {name=l_MH0_d lab=G0}
+C {lab_pin.sym} 1380 -220 0 1 {name=l_MH0_b lab=VDDA}
+C {tob_inv.sym} 1280 -120 0 0 {name=XIT0}
+C {lab_pin.sym} 1240 -120 0 0 {name=l_XIT0_0 lab=TRIM0}
+C {lab_pin.sym} 1240 -100 0 0 {name=l_XIT0_1 lab=VDDA}
+C {lab_pin.sym} 1240 -80 0 0 {name=l_XIT0_2 lab=VSS}
+C {lab_pin.sym} 1320 -120 0 1 {name=l_XIT0_3 lab=TRN0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -220 0 0 {name=MS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -250 0 1 {name=l_MS1_s lab=VLOOP}
+C {lab_pin.sym} 1500 -220 0 0 {name=l_MS1_g lab=TRIM1}
+C {lab_pin.sym} 1540 -190 0 1 {name=l_MS1_d lab=G1}
+C {lab_pin.sym} 1540 -220 0 1 {name=l_MS1_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -220 0 0 {name=MH1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -250 0 1 {name=l_MH1_s lab=VDDA}
+C {lab_pin.sym} 1660 -220 0 0 {name=l_MH1_g lab=TRN1}
+C {lab_pin.sym} 1700 -190 0 1 {name=l_MH1_d lab=G1}
+C {lab_pin.sym} 1700 -220 0 1 {name=l_MH1_b lab=VDDA}
+C {tob_inv.sym} 1600 -120 0 0 {name=XIT1}
+C {lab_pin.sym} 1560 -120 0 0 {name=l_XIT1_0 lab=TRIM1}
+C {lab_pin.sym} 1560 -100 0 0 {name=l_XIT1_1 lab=VDDA}
+C {lab_pin.sym} 1560 -80 0 0 {name=l_XIT1_2 lab=VSS}
+C {lab_pin.sym} 1640 -120 0 1 {name=l_XIT1_3 lab=TRN1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -220 0 0 {name=MS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -250 0 1 {name=l_MS2_s lab=VLOOP}
+C {lab_pin.sym} 1820 -220 0 0 {name=l_MS2_g lab=TRIM2}
+C {lab_pin.sym} 1860 -190 0 1 {name=l_MS2_d lab=G2}
+C {lab_pin.sym} 1860 -220 0 1 {name=l_MS2_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -220 0 0 {name=MH2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -250 0 1 {name=l_MH2_s lab=VDDA}
+C {lab_pin.sym} 1980 -220 0 0 {name=l_MH2_g lab=TRN2}
+C {lab_pin.sym} 2020 -190 0 1 {name=l_MH2_d lab=G2}
+C {lab_pin.sym} 2020 -220 0 1 {name=l_MH2_b lab=VDDA}
+C {tob_inv.sym} 1920 -120 0 0 {name=XIT2}
+C {lab_pin.sym} 1880 -120 0 0 {name=l_XIT2_0 lab=TRIM2}
+C {lab_pin.sym} 1880 -100 0 0 {name=l_XIT2_1 lab=VDDA}
+C {lab_pin.sym} 1880 -80 0 0 {name=l_XIT2_2 lab=VSS}
+C {lab_pin.sym} 1960 -120 0 1 {name=l_XIT2_3 lab=TRN2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -220 0 0 {name=MS3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -250 0 1 {name=l_MS3_s lab=VLOOP}
+C {lab_pin.sym} 2140 -220 0 0 {name=l_MS3_g lab=TRIM3}
+C {lab_pin.sym} 2180 -190 0 1 {name=l_MS3_d lab=G3}
+C {lab_pin.sym} 2180 -220 0 1 {name=l_MS3_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -220 0 0 {name=MH3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -250 0 1 {name=l_MH3_s lab=VDDA}
+C {lab_pin.sym} 2300 -220 0 0 {name=l_MH3_g lab=TRN3}
+C {lab_pin.sym} 2340 -190 0 1 {name=l_MH3_d lab=G3}
+C {lab_pin.sym} 2340 -220 0 1 {name=l_MH3_b lab=VDDA}
+C {tob_inv.sym} 2240 -120 0 0 {name=XIT3}
+C {lab_pin.sym} 2200 -120 0 0 {name=l_XIT3_0 lab=TRIM3}
+C {lab_pin.sym} 2200 -100 0 0 {name=l_XIT3_1 lab=VDDA}
+C {lab_pin.sym} 2200 -80 0 0 {name=l_XIT3_2 lab=VSS}
+C {lab_pin.sym} 2280 -120 0 1 {name=l_XIT3_3 lab=TRN3}
+T {XIT0-3: bit inverters for the pull-ups MH} 1200 -60 0 0 0.2 0.2 {}
 T {charge pump, both currents always flow, steered to VLOOP or VD} 1200 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MCP l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 1 {name=l95 lab=VDDA}
-C {lab_pin.sym} 1180 100 0 0 {name=l96 lab=IREF}
-C {lab_pin.sym} 1220 130 0 1 {name=l97 lab=CPP}
-C {lab_pin.sym} 1220 100 0 1 {name=l98 lab=VDDA}
-T {1.5 nA source for early errors} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MDN l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MCPA l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 1 {name=l_MCPA_s lab=VDDA}
+C {lab_pin.sym} 1180 100 0 0 {name=l_MCPA_g lab=IREF}
+C {lab_pin.sym} 1220 130 0 1 {name=l_MCPA_d lab=CPP1}
+C {lab_pin.sym} 1220 100 0 1 {name=l_MCPA_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 200 0 0 {name=MCPB l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 170 0 1 {name=l_MCPB_s lab=CPP1}
+C {lab_pin.sym} 930 200 0 0 {name=l_MCPB_g lab=IREF}
+C {lab_pin.sym} 970 230 0 1 {name=l_MCPB_d lab=CPP2}
+C {lab_pin.sym} 970 200 0 1 {name=l_MCPB_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 320 0 0 {name=MCPC l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 290 0 1 {name=l_MCPC_s lab=CPP2}
+C {lab_pin.sym} 930 320 0 0 {name=l_MCPC_g lab=IREF}
+C {lab_pin.sym} 970 350 0 1 {name=l_MCPC_d lab=CPP}
+C {lab_pin.sym} 970 320 0 1 {name=l_MCPC_b lab=VDDA}
+T {1.7 nA source for early errors: three IREF units in series, a third of the diode at every corner} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MDN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 1 {name=l99 lab=CPP}
 C {lab_pin.sym} 1180 240 0 0 {name=l100 lab=DNN}
 C {lab_pin.sym} 1220 270 0 1 {name=l101 lab=VLOOPC}
 C {lab_pin.sym} 1220 240 0 1 {name=l102 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MDNB l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MDNB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 210 0 1 {name=l103 lab=CPP}
 C {lab_pin.sym} 1380 240 0 0 {name=l104 lab=DN}
 C {lab_pin.sym} 1420 270 0 1 {name=l105 lab=VD}
 C {lab_pin.sym} 1420 240 0 1 {name=l106 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=MUP l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=MUP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 350 0 1 {name=l107 lab=VLOOPC}
 C {lab_pin.sym} 1180 380 0 0 {name=l108 lab=UP}
 C {lab_pin.sym} 1220 410 0 1 {name=l109 lab=CPN}
 C {lab_pin.sym} 1220 380 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 380 0 0 {name=MUPB l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 380 0 0 {name=MUPB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 350 0 1 {name=l111 lab=VD}
 C {lab_pin.sym} 1380 380 0 0 {name=l112 lab=UPN}
 C {lab_pin.sym} 1420 410 0 1 {name=l113 lab=CPN}
 C {lab_pin.sym} 1420 380 0 1 {name=l114 lab=VSS}
 T {steering keeps CPN high, so the open switch sees negative VGS} 1440 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MCN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 1 {name=l115 lab=CPN}
-C {lab_pin.sym} 1180 520 0 0 {name=l116 lab=VBN}
-C {lab_pin.sym} 1220 550 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 1220 520 0 1 {name=l118 lab=VSS}
-T {1.5 nA sink for late errors} 1240 570 0 0 0.2 0.2 {}
+T {switches 0.15u/0.5u: a quarter of the channel charge of 0.3u/1u, so the runt pulses near balance move VLOOPC by about 0.1 mV} 1440 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 460 0 0 {name=MCNA l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 430 0 1 {name=l_MCNA_d lab=CPN}
+C {lab_pin.sym} 930 460 0 0 {name=l_MCNA_g lab=VBN}
+C {lab_pin.sym} 970 490 0 1 {name=l_MCNA_s lab=CPN2}
+C {lab_pin.sym} 970 460 0 1 {name=l_MCNA_b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 580 0 0 {name=MCNB l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 550 0 1 {name=l_MCNB_d lab=CPN2}
+C {lab_pin.sym} 930 580 0 0 {name=l_MCNB_g lab=VBN}
+C {lab_pin.sym} 970 610 0 1 {name=l_MCNB_s lab=CPN1}
+C {lab_pin.sym} 970 580 0 1 {name=l_MCNB_b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MCNC l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 490 0 1 {name=l_MCNC_d lab=CPN1}
+C {lab_pin.sym} 1180 520 0 0 {name=l_MCNC_g lab=VBN}
+C {lab_pin.sym} 1220 550 0 1 {name=l_MCNC_s lab=VSS}
+C {lab_pin.sym} 1220 520 0 1 {name=l_MCNC_b lab=VSS}
+T {1.7 nA sink for late errors: three VBN units in series, so early and late errors move the loop alike at every corner} 1240 570 0 0 0.2 0.2 {}
 T {phase detector: replica A from the LK fall, B from A's trip, B against the next fall} 0 660 0 0 0.25 0.25 {}
 C {tob_inv.sym} 100 760 0 0 {name=XI1}
 C {lab_pin.sym} 60 760 0 0 {name=l_XI1_0 lab=LK}

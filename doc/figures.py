@@ -71,18 +71,36 @@ def wake_table(args):
     write_table(args.out, ["from_en_us", "duty_pct", "locked"], rows, args.source)
 
 
+def simulator_stop(folder):
+    """The "timestep too small" line of a code's ngspice log, or None."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FigureError(f"{folder}: no run.log")
+    found = re.search(r"Timestep too small; time = ([-+.\deE]+)", log.read_text(errors="replace"))
+    return float(found.group(1)) if found else None
+
+
 def trim_table(args):
     rows = []
+    stopped = []
     for folder in sorted(Path(args.run).glob("code*"), key=lambda path: int(path.name[4:])):
+        stop = simulator_stop(folder)
+        if stop is not None:
+            # a run cut short by the simulator holds only its acquisition, so it is left out
+            stopped.append(f"code {folder.name[4:]} stopped at {stop * 1e6:.1f} us")
+            continue
         table = read_table(folder / "static.txt", ["lock", "q1", "q2", "v(out)"])
         periods = per_period_duty(table, args.vdd, "lock", "q1", "q2", "v(out)")
         result = static_duty(periods, args.periods, drift_limit=None)
         if not result.lock:
             raise FigureError(f"{folder}: not locked: {result.lock.reason}")
         rows.append((folder.name[4:], f"{result.duty_pct:.3f}", f"{result.drift_pts:.4f}"))
-    if not rows:
+    if not rows and not stopped:
         raise FigureError(f"{args.run}: no codeN folders")
-    write_table(args.out, ["code", "duty_pct", "drift_pts_per_period"], rows, args.source)
+    source = args.source
+    if stopped:
+        source += "; left out, simulator stop (timestep too small): " + ", ".join(stopped)
+    write_table(args.out, ["code", "duty_pct", "drift_pts_per_period"], rows, source)
 
 
 def tone_points(args):
@@ -141,6 +159,8 @@ def response_plot():
 
 def trim_plot():
     rows = read_rows(RUNS / "trim_tt_duty.csv")
+    if len(rows) < 2:
+        raise FigureError(f"runs/trim_tt_duty.csv holds {len(rows)} code(s); a curve needs two")
     codes = np.array([int(row["code"]) for row in rows])
     duty = np.array([float(row["duty_pct"]) for row in rows])
     order = np.argsort(codes)
