@@ -47,8 +47,7 @@ what is open, with each unmet figure.
 
 The figures below are from the transistor schematics, with the extracted
 ilo_bp in every bench. "CI" is `signoff run signoff/tobilo.toml` in
-`.ci/run` on a clean clone (2026-12-21; the clean run of a80ced8 on
-2026-12-22 gave the same figures); a sweep is
+`.ci/run` on a clean clone (of 505966e, 2026-12-22); a sweep is
 `make sweep-BENCH-CORNER`, recorded in runs/BENCH_CORNER.txt. "Stop" means
 that ngspice stopped with "timestep too small" and "no start" that the
 operating point failed (doc/failure_simulator_stops.rst). "No recorded
@@ -60,7 +59,7 @@ runs/, so its outcome is given in words, without a figure.
 | tone_response_typical, modulation at 2.5 kHz, 20 mV (core deck) | at least 3 pts | 3.82 pts | | | CI |
 | tone_response_corners (core deck) | at least 2 pts | 3.82 pts | 2.75 pts | 7.01 pts | CI |
 | bandpass_selectivity, 2.5 kHz over 625 Hz (core deck) | at least 6 dB | no figure: duty spread 1.28 pts about the two-tone fit, above the 1-pt lock limit | no figure: spread 2.02 pts | not run | sweep tone_pair |
-| listen_power, four lock periods before READY | at most 500 nW | 370 nW (VDDA 278 nA, VDDD 11.7 nA, always-on 18.4 nA); the 300 nW stretch row is missed | | | CI |
+| listen_power, four lock periods before READY | at most 500 nW | 371 nW (VDDA 279 nA, VDDD 11.7 nA, always-on 18.4 nA); the 300 nW stretch row is missed | | | CI |
 | powerdown_current | at most 30 nA | | | 7.79 nA | CI |
 | centring_contraction (project), 30 mV step down from the loop preset | at most 0.85 a lock period | 0.656 | 0.697 | 0.624 | CI |
 | centring_settle (project) | at most 854 us | 534.7 us | 534.7 us | 534.7 us | CI |
@@ -139,14 +138,15 @@ configuration in signoff/ and prints signoff/pending.
 
 ## 6. Cost
 
-`.ci/run` on a clean clone of a80ced8 with the stock ngspice build
-(FARM_NGSPICE=0) took 24.5 minutes of wall time (1,468 s, 2026-12-22,
+`.ci/run` on a clean clone of 505966e with the stock ngspice build
+(FARM_NGSPICE=0) took 24.1 minutes of wall time (1,448 s, 2026-12-22,
 eight cores, nothing else running) and ended with SIGNOFF PASS for ilo_bp
-and SIGNOFF OPEN for tobilo, with 4 of 4 faults caught. An earlier clean
-run of 5c283a5, with the same circuits and benches, took 78 minutes
-(4,661 s) on 2026-12-21, so the wall time varies by a factor of three from run to
+and SIGNOFF OPEN for tobilo, with 18 of 31 spec items passed and 4 of 4
+faults caught. The clean run of a80ced8 took 24.5 minutes, and an earlier
+clean run of 5c283a5, with the same benches, took 78 minutes (4,661 s) on
+2026-12-21, so the wall time varies by a factor of three from run to
 run; the cause was not traced. Nearly all of it is `signoff run
-signoff/tobilo.toml` (1,315 s for its spec check and 50 s for its four
+signoff/tobilo.toml` (1,315 s for its spec check and 44 s for its four
 faults), whose longest jobs are the power bench at tt (20 whole-macro lock
 periods), the tone bench (43 core lock periods at each corner), the
 centring bench and the model bench (block runs and a 1 ms core static run
