@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := bias aon gm ilo_a2p ilo_bp xorpd
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all venv netlists rtl test signoff clean
+.PHONY: offset all venv netlists rtl test signoff clean
 
 all: venv netlists rtl layout
 
@@ -167,6 +167,30 @@ endef
 
 sweep-%: all
 	$(call record_sim,$(SWEEP_CONFIG),$*,runs/$$bench"_"$$corner.txt)
+
+# ------------------------------------------------------------------------------
+# Offset sigma: the static deck's 40 fixed-seed mismatch samples at tt,
+# recorded in runs/offset_tt.txt, and each sample's duty in runs/offset_tt_duty.csv
+# ------------------------------------------------------------------------------
+
+offset: all
+	@mkdir -p runs $(BUILD)/jobs
+	@command="signoff sim $(SWEEP_CONFIG) static --corner tt --samples 40 --out $(BUILD)/signoff/offset"; \
+	 echo "$$command"; \
+	 $$command > $(BUILD)/jobs/offset.log 2>&1; status=$$?; \
+	 { echo "# $(RULE)"; \
+	   echo "# offset_tt.txt   static bench, 40 mismatch samples at tt, written by make offset"; \
+	   echo "# $(RULE)"; \
+	   echo; \
+	   echo "$$command"; \
+	   echo; \
+	   cat $(BUILD)/jobs/offset.log; \
+	   echo; \
+	   echo "exit status $$status"; } > runs/offset_tt.txt; \
+	 tail -n 4 runs/offset_tt.txt; \
+	 $(PYTHON) doc/figures.py offset-table $(BUILD)/signoff/offset/spec/static \
+	    --source "make offset (signoff sim of the static bench, 40 fixed-seed mismatch samples at tt, schematic with extracted ilo_bp; runs/offset_tt.txt)" \
+	    --out runs/offset_tt_duty.csv
 
 # ------------------------------------------------------------------------------
 # Model frequency response at one corner, recorded in runs/

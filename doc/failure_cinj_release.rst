@@ -61,3 +61,39 @@ ILO1 (ilo_a2p schematic) keeps 0.998 at tt, 0.994 at slow and 0.9996 and
 1.007 at fast. The block deck drives LK from a 20 ns source through 10 kOhm,
 while in the core ILO2's LK is Q1 from ILO1's latch, so the loss in the core
 can differ, most at fast.
+
+5. Break-before-make phases, tried in a copy
+--------------------------------------------
+
+The lock phases were made break-before-make in a scratch copy of the
+extracted ilo_bp netlist of the model bench's ILO2 deck (not kept): LKN
+became NOR(LK, LKP) and LKP became NOR(LK inverted, LKN), so each phase
+rises only once the other has fallen. The six added devices are 0.3u/0.5u
+PMOS and 0.15u/0.5u NMOS, as the two inverters they join, and carry no
+drawn wiring. The ILO2 deck, run with ngspice on each copy, gave:
+
++--------+---------------------+---------------------+
+| Corner | Side A kept, before | Side A kept, copy   |
++========+=====================+=====================+
+| tt     | 0.877               | 0.995               |
++--------+---------------------+---------------------+
+| slow   | 0.945               | 0.994               |
++--------+---------------------+---------------------+
+| fast   | 0.684               | 0.993               |
++--------+---------------------+---------------------+
+
+Side B keeps 0.994 to 0.996 in both, and r2 does not move (0.261 to
+0.271). With these kept charges in place of the measured ones, and every
+other parameter of the model bench's runs on the landed netlist
+unchanged, the model's static duty moves by -11.4 points at tt, -5.0 at
+slow and -18.6 at fast (48.57, 44.26 and 69.70 % to 37.20, 39.26 and
+51.07 %). Applied to the core's 49.69, 40.59 and 58.26 %, the spread of
+the corners about tt would fall from -9.1 and +8.6 points to about -2.7
+and +1.3, once ILO2 is re-centred at tt; the model sits 11 points from the
+core at fast, so that figure is the less certain.
+
+The fix is not landed. It needs the phase generator in ilo_osc, which
+ILO1 (ilo_a2p) shares, the drawn ilo_bp redrawn and checked, and ILO2
+re-centred at tt by about 3 % of its frequency: by its C_L rather than by
+its master, because lowering the master by 3 % would bring the
+ILO2-to-replica ratio to about 1.011, at the edge of its row.

@@ -7,9 +7,10 @@
     python3 doc/figures.py wake-table WAVEFORM --vdd 1.2 --t-en 15e-6 --source TEXT --out runs/wake_tt_duty.csv
     python3 doc/figures.py trim-table RUN_FOLDER --vdd 1.2 --source TEXT --out runs/trim_tt_duty.csv
     python3 doc/figures.py tone-points SPEC_TONE_FOLDER --view schematic --source TEXT --out runs/tone_points.csv
+    python3 doc/figures.py offset-table SPEC_STATIC_FOLDER --source TEXT --out runs/offset_tt_duty.csv
     python3 doc/figures.py plots
 
-The first three turn a bench's output into a small
+The first four turn a bench's output into a small
 table in runs/; plots reads only runs/.
 """
 
@@ -101,6 +102,29 @@ def trim_table(args):
     if stopped:
         source += "; left out, simulator stop (timestep too small): " + ", ".join(stopped)
     write_table(args.out, ["code", "duty_pct", "drift_pts_per_period"], rows, source)
+
+
+def offset_table(args):
+    rows = []
+    folders = sorted(Path(args.run).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    for folder in folders:
+        post = folder / "post.log"
+        if not post.is_file():
+            raise FigureError(f"{folder}: no post.log")
+        found = dict(re.findall(r"^(duty_pct|drift_pts|locked)\s*=\s*([-+.\deE]+)\s*$", post.read_text(), re.M))
+        if "drift_pts" not in found:
+            raise FigureError(f"{folder}: post.log printed no drift_pts")
+        # an unsettled sample has no duty_pct, and its cell stays empty
+        rows.append((folder.name.rsplit("_", 1)[1], found.get("duty_pct", ""), found["drift_pts"],
+                     found.get("locked", "")))
+    if not rows:
+        raise FigureError(f"{args.run}: no sample folders")
+    values = [float(row[1]) for row in rows if row[1]]
+    source = args.source
+    if len(values) > 1:
+        source += (f"; {len(values)} of {len(rows)} samples settled, mean {np.mean(values):.2f} %, "
+                   f"sigma {np.std(values, ddof=1):.2f} points")
+    write_table(args.out, ["sample", "duty_pct", "drift_pts", "locked"], rows, source)
 
 
 def tone_points(args):
@@ -228,6 +252,11 @@ def main(argv=None):
     trim.add_argument("--source", required=True, help="the run that wrote the folders")
     trim.add_argument("--out", required=True)
 
+    offset = commands.add_parser("offset-table", help="static duty of each mismatch sample, settled or not")
+    offset.add_argument("run", help="signoff's spec/static folder, holding one folder a sample")
+    offset.add_argument("--source", required=True, help="the run that wrote the folders")
+    offset.add_argument("--out", required=True)
+
     points = commands.add_parser("tone-points", help="mod_2500_pts of each corner of a tone bench run")
     points.add_argument("tone", help="signoff's spec/tone folder, one folder a corner")
     points.add_argument("--view", required=True, help="schematic or extracted")
@@ -242,6 +271,8 @@ def main(argv=None):
             wake_table(args)
         elif args.command == "trim-table":
             trim_table(args)
+        elif args.command == "offset-table":
+            offset_table(args)
         elif args.command == "tone-points":
             tone_points(args)
         else:

@@ -72,11 +72,11 @@ runs/, so its outcome is given in words, without a figure.
 | ilo2_injection_ratio (project, signoff/ilo_bp.toml, extracted) | 0.24 to 0.30 | 0.269, 0.270 | 0.270, 0.271 | 0.255, 0.258 | CI |
 | static_duty_corners, from the loop preset | at most 8 pts | 49.69 % (drift 0.002 pt a period) | 40.59 % (9.41 pts, fails) | 58.26 % (8.26 pts, fails); at the crossings 3.99 pts at ff, 1.08 V, 70 C and 4.74 at ff, 1.08 V, 0 C (runs/crossed/) | sweep static |
 | loop_stability, from the loop preset | at most 0.9 a half period | 0.793 | 0.793 | no figure: the kicked run drops a Q1 edge (ILO1 near the end of its lock range) | sweep loop |
-| oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp); the sweep on this netlist was stopped by hand after three of five start states | not run | not run | sweep startup |
+| oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp); the sweep on the drawn-ilo_bp netlist before the pump and trim change was stopped by hand after three of five start states | not run | not run | sweep startup |
 | wakeup_time, whole macro from cold | at most 1000 us | 906.5 and 908.2 us, met (netlist before the pump and trim change) | no recorded run | no recorded run | sweep wake |
 | wakeup_duty_settled | at most 5 pts | no figure (netlist before the pump and trim change): the deck's final window had not settled; 49.64 % at READY | failed on that netlist: the duty at READY was more than 5 pts from its final value (no recorded run) | failed, as at slow (no recorded run) | sweep wake |
 | static_duty_trimmed, trim spans | at most 2 pts; at least 12 pts | no search figure: codes 8 and 0 stopped (simulator), code 15 settled at 63.79 %; code 9 gives 0.31 pts | not run | not run | sweep trim, static |
-| offset_sigma | at most 4 pts | not run | | | sweep static |
+| offset_sigma | at most 4 pts | 4.17 pts over the 37 of 40 samples that settle (3 drift above 0.02 pt a period, so signoff gives no figure) | | | make offset |
 | model_agreement, real-number model against the core static duty | at most 3 pts | 1.12 pts (model 48.57 %, core 49.69 %) | fails: 3.67 pts (model 44.26 %, core 40.59 %) | fails: 11.45 pts (model 69.70 %, core 58.26 %) | CI model |
 | sequencer_bench, sequencer_reset (Icarus, RTL in the wake-up model) | 0 | 0 failures, 0 unknown outputs | | | CI logic |
 | sequencer_routed, slacks (stock OpenROAD flow, 5 % derate) | 0, at least 0 ns | 0 violations | setup 24,413 ns, hold 0.418 ns | setup 24,414 ns, hold 0.177 ns | CI flow |
@@ -118,7 +118,9 @@ venv in build/ and installs requirements.txt into it):
     make test     # the measurement tests
 
 Other targets: `make all` (netlists, synthesis, the ilo_bp layout, venv),
-`make layout` (build/gds/ilo_bp.gds from layout/ilo_bp.py), `make speed`
+`make layout` (build/gds/ilo_bp.gds from layout/ilo_bp.py), `make offset` (the static
+deck's 40 mismatch samples at tt, recorded in runs/offset_tt.txt and
+runs/offset_tt_duty.csv), `make speed`
 (CPU seconds per lock period of the core and whole-macro decks at every
 corner and the projected CI total, recorded in runs/speed.txt), `make
 crossed` (each block's shortest bench and the core's static deck at the
