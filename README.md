@@ -47,7 +47,8 @@ what is open, with each unmet figure.
 
 The figures below are from the transistor schematics, with the extracted
 ilo_bp in every bench. "CI" is `signoff run signoff/tobilo.toml` in
-`.ci/run` on a clean clone (of 505966e, 2026-12-22); a sweep is
+`.ci/run` on a clean clone (of 505966e and of 047b770, 2026-12-22, with
+the same figures); a sweep is
 `make sweep-BENCH-CORNER`, recorded in runs/BENCH_CORNER.txt. "Stop" means
 that ngspice stopped with "timestep too small" and "no start" that the
 operating point failed (doc/failure_simulator_stops.rst). "No recorded
@@ -140,15 +141,16 @@ configuration in signoff/ and prints signoff/pending.
 
 ## 6. Cost
 
-`.ci/run` on a clean clone of 505966e with the stock ngspice build
-(FARM_NGSPICE=0) took 24.1 minutes of wall time (1,448 s, 2026-12-22,
+`.ci/run` on a clean clone of 047b770 with the stock ngspice build
+(FARM_NGSPICE=0) took 23.6 minutes of wall time (1,417 s, 2026-12-22,
 eight cores, nothing else running) and ended with SIGNOFF PASS for ilo_bp
 and SIGNOFF OPEN for tobilo, with 18 of 31 spec items passed and 4 of 4
-faults caught. The clean run of a80ced8 took 24.5 minutes, and an earlier
+faults caught; the clean run of 505966e, the same circuit and benches,
+took 24.1 minutes. The clean run of a80ced8 took 24.5 minutes, and an earlier
 clean run of 5c283a5, with the same benches, took 78 minutes (4,661 s) on
 2026-12-21, so the wall time varies by a factor of three from run to
 run; the cause was not traced. Nearly all of it is `signoff run
-signoff/tobilo.toml` (1,315 s for its spec check and 44 s for its four
+signoff/tobilo.toml` (1,287 s for its spec check and 43 s for its four
 faults), whose longest jobs are the power bench at tt (20 whole-macro lock
 periods), the tone bench (43 core lock periods at each corner), the
 centring bench and the model bench (block runs and a 1 ms core static run
