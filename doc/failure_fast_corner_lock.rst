@@ -137,3 +137,22 @@ its range, and neither fast row gets a figure, because the duty still
 spreads more than 1 point. The design keeps 10u/20u. A transconductor
 whose standing sink keeps its share of the replica current at every corner
 remains the fix to build, because it moves ILO1 at fast alone.
+
+7. After the pump and trim change
+---------------------------------
+
+With the gate-switched trim and the stacked charge-pump sources of the
+bias cell (doc/failure_replica_ratio_fast.rst and
+doc/failure_centring_step_direction.rst), the core locks at fast: the
+static sweep keeps one Q1 and one Q2 edge in every lock period and settles
+at 58.26 % (drift -0.004 point a lock period), and the tone bench gives
+7.01 points at 2.5 kHz (signoff sim, schematic with the extracted
+ilo_bp). Which of the two changes ended the slip was not run apart. ILO1
+still sits 144.5 degrees after the LOCK rise there, against 77.6 at tt, so
+it is near the end of its lock range, and the loop bench's kick at fast
+now makes Q1 drop an edge in the lock period at 401.7 us, where the netlist
+before the change read 0.601 (runs/loop_fast.txt). The transconductor's
+standing sink, 0.575 of the replica current at fast against 0.455 at tt,
+is still the cause named in section 5, and a tail whose sink keeps its tt
+share is still the fix; it is not built. loop_stability at fast and
+static_duty_corners at fast stay on the pending list.

@@ -161,3 +161,21 @@ steps of the whole run, so it also moves where a stop can fall. The step
 was moved after the stop. The later step also keeps the oscillators' start
 out of the step response, and the first sample, which ends before the step,
 is not fitted.
+
+6. Stops on the netlist with the gate-switched trim
+---------------------------------------------------
+
+On the bias cell with the gate-switched trim and the stacked pump sources,
+the trim search at tt (make sweep-trim-tt, sign-off options) stopped with
+"timestep too small, trouble with node IREF" at code 8 (218.6 us) and
+code 0 (645.9 us); code 15 ran through. The nominal static decks at tt,
+slow and fast, the five crossings and all 40 mismatch samples at tt ran
+through on the same netlist. The always-on bench still stops at slow and at
+the ss crossings on a LOCK rising edge. In scratch copies of the slow deck
+cut at 110 us (not kept), the stop at 96.6 us did not occur when the LOCK
+edge changed from 20 to 21 ns, the LOCK source from 10 to 1 kOhm, the
+supply by 0.1 mV or the sequencer was replaced by sources, and it moved to
+the LOCK rise at 35.5 us with rshunt or KLU; on the full-length deck,
+removing the first synchroniser flop's always-off input device left it at
+96.6 us. No
+circuit change was made for these stops; the rows stay pending.
