@@ -34,19 +34,20 @@ vt3 t30 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
 rt3 t30 t3 10k
 
 * ------------------------------------------------------------------------------
-* Run: 24 lock periods to settle (the oscillators settle with 100 us poles), last 8 measured
+* Run: 40 lock periods to settle, last 8 measured: at fast the oscillators slip for
+* up to 500 us after RUN before they pull in, and then settle with 100 us poles
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
 save v(lk) v(xc.q1) v(xc.q2) v(out) v(xc.xbias.vloopc) i(vdd)
-tran 0.5u 1000u 0 100n
+tran 0.5u 1500u 0 100n
 let lock = v(lk)
 let q1 = v(xc.q1)
 let q2 = v(xc.q2)
 wrdata static.txt lock q1 q2 v(out)
-meas tran vloopc_end find v(xc.xbias.vloopc) at=995u
+meas tran vloopc_end find v(xc.xbias.vloopc) at=1495u
 let idd = -i(vdd) * 1e9
-meas tran idd_na avg idd from=756u to=996u
+meas tran idd_na avg idd from=1256u to=1496u
 .endc
 .end

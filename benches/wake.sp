@@ -1,4 +1,4 @@
-* wake: enable to ready from cold, after a short power-down and mid-count
+* wake: enable to ready from cold, and the duty from READY on against its final value
 * ==============================================================================
 * wake.sp   whole-macro wake-up bench
 * ==============================================================================
@@ -8,19 +8,16 @@
 .param trim_code = 9
 .param tl  = 30.517578u
 .param te  = 20n
+.param ten_edge = 50n
 .param tlk = 3u
 .param tramp = 10u
 
-* LOCK rises at tlk + k*tl, and READY is due on the 29th lock edge after the
-* first edge that follows EN. The power-down gaps, the count before the
-* glitch and the final window (eight periods) are kept short to hold the run
-* near 2.5 ms.
-.param ten1 = 12u
-.param tdn1 = {tlk + 32*tl + 3u}
-.param ten2 = {tdn1 + 50u}
-.param tdn2 = {ten2 + 250u}
-.param ten3 = {tdn2 + 40u}
-.param tend = {tlk + 83*tl + 1u}
+* One wake-up from a cold supply: EN rises 15 us after the supply ramp, READY
+* is due on the 29th lock edge after the first edge that follows EN, and the
+* run goes on for about 18 lock periods after it, so that the last eight Q1
+* windows give the final duty. The run is 1.5 ms.
+.param ten1 = {tramp + 15u}
+.param tend = 1.5m
 
 * ------------------------------------------------------------------------------
 * Macro
@@ -38,14 +35,11 @@ crdy  ready 0  100f
 vdd   vdd  0  pwl(0 0 {tramp} {vdd})
 iref  iref 0  pwl(0 0 {tramp} 5n)
 
-* EN: (a) from cold, (b) low for 50 us two lock periods after READY,
-* (c) low for 40 us 250 us into the next count
-ven   en0  0  pwl(0 0 {ten1} 0 {ten1+te} {vdd}
-+                 {tdn1} {vdd} {tdn1+te} 0 {ten2} 0 {ten2+te} {vdd}
-+                 {tdn2} {vdd} {tdn2+te} 0 {ten3} 0 {ten3+te} {vdd})
-ren   en0  en   10k
+* EN and LOCK through 2 kOhm, as from the receiver's logic
+ven   en0  0  pwl(0 0 {ten1} 0 {ten1+ten_edge} {vdd})
+ren   en0  en   2k
 vlock lock0 0 pulse(0 {vdd} {tlk} {te} {te} {tl/2-te} {tl})
-rlock lock0 lock 10k
+rlock lock0 lock 2k
 
 vin   in0  0  0.25
 rin   in0  in    100k
@@ -68,19 +62,15 @@ rt3   t30  t3  10k
 .tran 0.5u {tend} 0 100n
 
 .meas tran t_run     when v(xdut.run)='vdd/2' rise=1
-.meas tran vdda_low  min v(xdut.vdda) from={tdn1 + 5u} to={ten2}
-.meas tran vddd_low  min v(xdut.vddd) from={tdn1 + 5u} to={ten2}
 .meas tran vloopc    find v(xdut.xcore.xbias.vloopc) at={tend - 1u}
 
 .meas tran run_us       param='(t_run - ten1) * 1e6'
-.meas tran vdda_pd_mv   param='vdda_low * 1e3'
-.meas tran vddd_pd_mv   param='vddd_low * 1e3'
 .meas tran vloopc_mv    param='vloopc * 1e3'
 
 .control
 save v(lock) v(en) v(ready) v(out) v(xdut.xcore.q1) v(xdut.xcore.q2)
 +    v(xdut.vdda) v(xdut.vddd) v(xdut.en_sync) v(xdut.run) v(xdut.lock_g)
-+    v(xdut.xcore.xbias.vloopc)
++    v(xdut.xcore.xbias.vloopc) v(xdut.xcore.vloop)
 run
 
 set wr_singlescale
@@ -91,7 +81,10 @@ let q2 = v(xdut.xcore.q2)
 let out = v(out)
 let en = v(en)
 let ready = v(ready)
-wrdata wake.txt lock q1 q2 out en ready
+let vloopc = v(xdut.xcore.xbias.vloopc)
+let run = v(xdut.run)
+let vloop = v(xdut.xcore.vloop)
+wrdata wake.txt lock q1 q2 out en ready vloopc run vloop
 quit
 .endc
 

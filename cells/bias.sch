@@ -56,23 +56,23 @@ C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=VCASP}
 C {lab_pin.sym} -20 -40 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPD l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPD l=20u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l21 lab=PDS}
 C {lab_pin.sym} -20 100 0 0 {name=l22 lab=VLOOP}
 C {lab_pin.sym} 20 130 0 1 {name=l23 lab=VPD}
 C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VDDA}
-T {preset, two units on VLOOP closed round the follower while RUN is low: 8.8 nA, 4.4 mV/us, crossover below the follower's pole} 40 50 0 0 0.2 0.2 {}
+T {preset, three units on VLOOP closed round the follower while RUN is low: 13.2 nA, 6.6 mV/us on VLOOPC, crossover below the boosted follower's pole} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 100 0 0 {name=MPDS l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 70 0 1 {name=l310 lab=VDDA}
 C {lab_pin.sym} -320 100 0 0 {name=l311 lab=RUN}
 C {lab_pin.sym} -280 130 0 1 {name=l312 lab=PDS}
 C {lab_pin.sym} -280 100 0 1 {name=l313 lab=VDDA}
 T {preset off while RUN is high} -260 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MP0 l=10u w=0.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MP0 l=10u w=1.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VPD}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=VSS}
-T {8.8 nA, two typical unit currents} 40 260 0 0 0.2 0.2 {}
+T {13.2 nA, three typical unit currents} 40 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MDD l=12u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l29 lab=VLOOP}
@@ -123,6 +123,32 @@ C {lab_pin.sym} 980 -280 0 0 {name=l189 lab=VLOOPC}
 C {lab_pin.sym} 1020 -250 0 1 {name=l190 lab=VSS}
 C {lab_pin.sym} 1020 -280 0 1 {name=l191 lab=VLOOP}
 T {source follower, 0.37 V up: the masters' gate leakage stays off VLOOPC} 1040 -330 0 0 0.2 0.2 {}
+T {follower boost while RUN is low: four more follower pairs at the same current density, so VLOOP keeps its drop to VLOOPC} 3000 -480 0 0 0.2 0.2 {}
+T {and slews up at 100 nA, above the preset's rate on VLOOPC, instead of 20 nA into about 10 pF of master and trim gates} 3000 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=MFBF l=10u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -430 0 1 {name=l901 lab=VDDA}
+C {lab_pin.sym} 2980 -400 0 0 {name=l902 lab=IREF}
+C {lab_pin.sym} 3020 -370 0 1 {name=l903 lab=FBX}
+C {lab_pin.sym} 3020 -400 0 1 {name=l904 lab=VDDA}
+T {4 x 20 nA, as MFB} 3040 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MFBS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -430 0 1 {name=l905 lab=FBX}
+C {lab_pin.sym} 3180 -400 0 0 {name=l906 lab=RUN}
+C {lab_pin.sym} 3220 -370 0 1 {name=l907 lab=VLOOP}
+C {lab_pin.sym} 3220 -400 0 1 {name=l908 lab=VDDA}
+T {on while RUN is low} 3240 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -280 0 0 {name=MFF l=4u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -310 0 1 {name=l909 lab=VLOOP}
+C {lab_pin.sym} 2980 -280 0 0 {name=l910 lab=VLOOPC}
+C {lab_pin.sym} 3020 -250 0 1 {name=l911 lab=FFX}
+C {lab_pin.sym} 3020 -280 0 1 {name=l912 lab=VLOOP}
+T {4 x MF, 20 nA each} 3040 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -280 0 0 {name=MFFS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -310 0 1 {name=l913 lab=FFX}
+C {lab_pin.sym} 3180 -280 0 0 {name=l914 lab=RUNN}
+C {lab_pin.sym} 3220 -250 0 1 {name=l915 lab=VSS}
+C {lab_pin.sym} 3220 -280 0 1 {name=l916 lab=VSS}
+T {on while RUN is low} 3240 -260 0 0 0.2 0.2 {}
 T {preset while RUN is low} 600 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MTN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -110 0 1 {name=l51 lab=VLOOPC}

@@ -145,24 +145,57 @@ C {lab_pin.sym} 520 730 0 1 {name=l95 lab=XRB}
 C {lab_pin.sym} 480 760 0 0 {name=l96 lab=RUN}
 C {lab_pin.sym} 520 790 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 520 760 0 1 {name=l98 lab=VSS}
-T {lock phases, LKP buffered to spare the driver} 800 300 0 0 0.25 0.25 {}
+T {lock phases, break-before-make: LKN = NOR(LK, LKP), LKP = NOR(LKX, LKN)} 800 300 0 0 0.25 0.25 {}
+T {so MI1 and MI2 of a side are never on together and C_L keeps its charge} 800 330 0 0 0.2 0.2 {}
+T {LKX = NOT LK} 1400 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MP12 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 1 {name=l201 lab=VDDA}
+C {lab_pin.sym} 1380 400 0 0 {name=l202 lab=LK}
+C {lab_pin.sym} 1420 430 0 1 {name=l203 lab=LKX}
+C {lab_pin.sym} 1420 400 0 1 {name=l204 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MN12 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 490 0 1 {name=l205 lab=LKX}
+C {lab_pin.sym} 1380 520 0 0 {name=l206 lab=LK}
+C {lab_pin.sym} 1420 550 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1420 520 0 1 {name=l208 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP10 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l99 lab=VDDA}
-C {lab_pin.sym} 780 400 0 0 {name=l100 lab=LK}
-C {lab_pin.sym} 820 430 0 1 {name=l101 lab=LKN}
-C {lab_pin.sym} 820 400 0 1 {name=l102 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MN10 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 490 0 1 {name=l103 lab=LKN}
-C {lab_pin.sym} 780 520 0 0 {name=l104 lab=LK}
-C {lab_pin.sym} 820 550 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 820 520 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=MP11 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 610 0 1 {name=l107 lab=VDDA}
-C {lab_pin.sym} 780 640 0 0 {name=l108 lab=LKN}
-C {lab_pin.sym} 820 670 0 1 {name=l109 lab=LKP}
-C {lab_pin.sym} 820 640 0 1 {name=l110 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=MN11 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 730 0 1 {name=l111 lab=LKP}
-C {lab_pin.sym} 780 760 0 0 {name=l112 lab=LKN}
-C {lab_pin.sym} 820 790 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 820 760 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 820 370 0 1 {name=l209 lab=VDDA}
+C {lab_pin.sym} 780 400 0 0 {name=l210 lab=LK}
+C {lab_pin.sym} 820 430 0 1 {name=l211 lab=NLN}
+C {lab_pin.sym} 820 400 0 1 {name=l212 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=MP10B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 490 0 1 {name=l213 lab=NLN}
+C {lab_pin.sym} 780 520 0 0 {name=l214 lab=LKP}
+C {lab_pin.sym} 820 550 0 1 {name=l215 lab=LKN}
+C {lab_pin.sym} 820 520 0 1 {name=l216 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=MN10 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 610 0 1 {name=l217 lab=LKN}
+C {lab_pin.sym} 780 640 0 0 {name=l218 lab=LK}
+C {lab_pin.sym} 820 670 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 820 640 0 1 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=MN10B l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 730 0 1 {name=l221 lab=LKN}
+C {lab_pin.sym} 780 760 0 0 {name=l222 lab=LKP}
+C {lab_pin.sym} 820 790 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 820 760 0 1 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=MP11 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 1 {name=l225 lab=VDDA}
+C {lab_pin.sym} 1080 400 0 0 {name=l226 lab=LKX}
+C {lab_pin.sym} 1120 430 0 1 {name=l227 lab=NLP}
+C {lab_pin.sym} 1120 400 0 1 {name=l228 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 520 0 0 {name=MP11B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 490 0 1 {name=l229 lab=NLP}
+C {lab_pin.sym} 1080 520 0 0 {name=l230 lab=LKN}
+C {lab_pin.sym} 1120 550 0 1 {name=l231 lab=LKP}
+C {lab_pin.sym} 1120 520 0 1 {name=l232 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 640 0 0 {name=MN11 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 610 0 1 {name=l233 lab=LKP}
+C {lab_pin.sym} 1080 640 0 0 {name=l234 lab=LKX}
+C {lab_pin.sym} 1120 670 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 1120 640 0 1 {name=l236 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 760 0 0 {name=MN11B l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 730 0 1 {name=l237 lab=LKP}
+C {lab_pin.sym} 1080 760 0 0 {name=l238 lab=LKN}
+C {lab_pin.sym} 1120 790 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 1120 760 0 1 {name=l240 lab=VSS}
+T {minimum inverters and NORs: each phase drives two 0.15u/0.13u switch gates} 800 860 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@
 # ==============================================================================
 """Writes the datasheet's curves into doc/figures/ from the records in runs/.
 
-    python3 doc/figures.py wake-table WAVEFORM --vdd 1.2 --t-en 15e-6 --source TEXT --out runs/wake_tt_duty.csv
+    python3 doc/figures.py wake-table WAVEFORM --vdd 1.2 --t-en 25e-6 --lock-column lock --out-column out --source TEXT --out runs/wake_tt_duty.csv
     python3 doc/figures.py trim-table RUN_FOLDER --vdd 1.2 --source TEXT --out runs/trim_tt_duty.csv
     python3 doc/figures.py tone-points SPEC_TONE_FOLDER --view schematic --source TEXT --out runs/tone_points.csv
     python3 doc/figures.py offset-table SPEC_STATIC_FOLDER --source TEXT --out runs/offset_tt_duty.csv
@@ -31,7 +31,7 @@ from measure.waveform import MeasureError, read_table  # noqa: E402
 RUNS = ROOT / "runs"
 FIGURES = ROOT / "doc" / "figures"
 WIDTH, HEIGHT, DPI = 5.0, 3.0, 100
-READY_US = 906.5
+READY_US = 893.5
 
 
 class FigureError(Exception):

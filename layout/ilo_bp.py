@@ -72,10 +72,16 @@ XO_MP1      p  0.3   0.5   XO_NA      XO_TRA     VDDA       VDDA
 XO_MP2      p  0.3   0.5   Q          QB         XO_NA      VDDA
 XO_MN1      n  0.15  0.5   Q          XO_TRA     VSS        VSS
 XO_MN2      n  0.15  0.5   Q          QB         VSS        VSS
-XO_MP10     p  0.3   0.5   XO_LKN     LK         VDDA       VDDA
+XO_MP12     p  0.3   0.5   XO_LKX     LK         VDDA       VDDA
+XO_MN12     n  0.15  0.5   XO_LKX     LK         VSS        VSS
+XO_MP10     p  0.3   0.5   XO_NLN     LK         VDDA       VDDA
+XO_MP10B    p  0.3   0.5   XO_LKN     XO_LKP     XO_NLN     VDDA
 XO_MN10     n  0.15  0.5   XO_LKN     LK         VSS        VSS
-XO_MP11     p  0.3   0.5   XO_LKP     XO_LKN     VDDA       VDDA
-XO_MN11     n  0.15  0.5   XO_LKP     XO_LKN     VSS        VSS
+XO_MN10B    n  0.15  0.5   XO_LKN     XO_LKP     VSS        VSS
+XO_MP11     p  0.3   0.5   XO_NLP     XO_LKX     VDDA       VDDA
+XO_MP11B    p  0.3   0.5   XO_LKP     XO_LKN     XO_NLP     VDDA
+XO_MN11     n  0.15  0.5   XO_LKP     XO_LKX     VSS        VSS
+XO_MN11B    n  0.15  0.5   XO_LKP     XO_LKN     VSS        VSS
 XO_MP5      p  0.3   0.5   XO_QN      Q          VDDA       VDDA
 XO_MN5      n  0.15  0.5   XO_QN      Q          VSS        VSS
 XO_MP3      p  0.3   0.5   XO_NB      XO_TRB     VDDA       VDDA
@@ -134,8 +140,8 @@ MVF2        p  2     2     VG2        VG2        VS         VS         9
 CAPS = """
 CV    20    VS
 CVR   20    VSR
-CLA   17    CLA
-CLB   17    CLB
+CLA   17.375 CLA
+CLB   17.375 CLB
 CIA   9.0   CIA
 CIB   9.0   CIB
 CLRA  18.1  CLRA

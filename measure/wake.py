@@ -19,14 +19,15 @@ READY_GRACE = 2e-6
 class WakeCase:
     """One EN rising edge and the READY rising edge that answers it.
 
-    locked and settle_pts are None where the Q1 window after READY cannot be
-    judged (EN falls or the file ends inside it, or the final value is unlocked).
+    locked and settle_pts are None where no whole Q1 window with EN high follows
+    READY, or the final value is unlocked; locked covers every window from READY on.
     """
     enable: float
     ready: float
     ready_us: float
     ready_edges: int
     locked: object = None
+    ready_pts: object = None
     settle_pts: object = None
 
 
@@ -118,23 +119,29 @@ def wake_figures(table, vdd, lock="lock", q1="q1", q2="q2", out="out", en="en", 
 
 
 def settle_case(case, periods, enable_falling, final, notes):
-    """Duty of the first whole Q1 window after READY, against the final value."""
-    after = np.nonzero(periods.start >= case.ready)[0]
+    """Every whole Q1 window from READY on, while EN stays high, against the final value.
+
+    settle_pts is the largest distance; ready_pts is that of the first window.
+    """
     falls = enable_falling[enable_falling > case.ready]
-    if after.size == 0 or (falls.size and periods.stop[after[0]] > falls[0]):
+    end = falls[0] if falls.size else np.inf
+    after = np.nonzero((periods.start >= case.ready) & (periods.stop <= end))[0]
+    if after.size == 0:
         notes.append(f"no whole Q1 window with EN high after READY at "
                      f"{case.ready * 1e6:.3f} us, no settle_pts for this case")
         return
     if not final.lock:
         return
 
-    period = periods.select(slice(after[0], after[0] + 1))
-    lock = check_lock(period)
+    windows = periods.select(after)
+    lock = check_lock(windows)
     case.locked = bool(lock)
+    distance = np.abs(windows.duty - final.duty_pct)
+    case.ready_pts = float(distance[0])
     if not lock:
-        notes.append(f"not locked at READY {case.ready * 1e6:.3f} us: {lock.reason}")
+        notes.append(f"not locked from READY {case.ready * 1e6:.3f} us on: {lock.reason}")
         return
-    case.settle_pts = abs(float(period.duty[0]) - final.duty_pct)
+    case.settle_pts = float(np.max(distance))
 
 
 # ------------------------------------------------------------------------------
@@ -152,6 +159,8 @@ def measure(arguments):
         figures.append(("final_drift_pts", wake.final.drift_pts))
     for case in wake.cases:
         figures += [("ready_us", case.ready_us), ("ready_edges", case.ready_edges)]
+        if case.ready_pts is not None:
+            figures.append(("ready_pts", case.ready_pts))
         if case.locked is not None:
             figures.append(("locked", case.locked))
         if case.settle_pts is not None:

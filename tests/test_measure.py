@@ -647,14 +647,38 @@ def test_wake_cases_in_order(tmp_path, reverse):
 
     values = figures(run("wake", path))
     assert [name for name, _ in values] == [
-        "locked", "final_drift_pts", "ready_us", "ready_edges", "locked", "settle_pts",
-        "ready_us", "ready_edges", "locked", "settle_pts", "ready_faults"]
+        "locked", "final_drift_pts", "ready_us", "ready_edges", "ready_pts", "locked",
+        "settle_pts", "ready_us", "ready_edges", "ready_pts", "locked", "settle_pts",
+        "ready_faults"]
     assert abs(values[1][1]) < 1e-4
     assert values[2][1] == pytest.approx(expected[0][2] * 1e6, abs=1e-3)
-    assert values[5][1] == pytest.approx(expected[0][1], abs=0.01)
-    assert values[6][1] == pytest.approx(expected[1][2] * 1e6, abs=1e-3)
-    assert values[9][1] == pytest.approx(expected[1][1], abs=0.01)
-    assert values[10][1] == 0
+    assert values[4][1] == pytest.approx(expected[0][1], abs=0.01)
+    assert values[6][1] == pytest.approx(expected[0][1], abs=0.01)
+    assert values[7][1] == pytest.approx(expected[1][2] * 1e6, abs=1e-3)
+    assert values[11][1] == pytest.approx(expected[1][1], abs=0.01)
+    assert values[12][1] == 0
+
+
+def test_wake_settle_reads_every_window_from_ready(tmp_path):
+    """A window later than the first one after READY, farther from the final value, sets settle_pts."""
+    path = wake_file(tmp_path / "wake.txt", [(2, 28, 1.0, None)])
+    table = read_table(path)
+    lock = table.column("lock")
+    edges = table.time[np.nonzero((lock[:-1] < VDD / 2) & (lock[1:] >= VDD / 2))[0]]
+    ready = table.time[np.argmax(table.column("ready") >= VDD / 2)]
+    # a second duty step, 3 points, two windows after READY
+    lags = lags_for(FINAL_DUTY, len(edges) + 24)
+    lags[2 + 28] += 1.0 / 200
+    lags[2 + 28 + 2] += 3.0 / 200
+    signals, stop = channel(lags)
+    path2 = tmp_path / "wake2.txt"
+    signals["en"] = [(lock_edge(2) + 0.3 * PERIOD, 1)]
+    signals["ready"] = [(ready, 1)]
+    write_wrdata(path2, signals, stop)
+    wake = wake_of(path2)
+    assert len(wake.cases) == 1
+    assert wake.cases[0].ready_pts == pytest.approx(1.0, abs=0.01)
+    assert wake.cases[0].settle_pts == pytest.approx(3.0, abs=0.01)
 
 
 @pytest.mark.parametrize("late, faults", [(1e-6, 0), (10e-6, 1)])
@@ -705,8 +729,8 @@ def test_unlocked_at_ready(tmp_path):
     assert wake.final.lock
     assert wake.cases[0].locked is False and wake.cases[0].settle_pts is None
     names = [name for name, _ in figures(run("wake", path))]
-    assert names == ["locked", "final_drift_pts", "ready_us", "ready_edges", "locked",
-                     "ready_faults"]
+    assert names == ["locked", "final_drift_pts", "ready_us", "ready_edges", "ready_pts",
+                     "locked", "ready_faults"]
 
 
 def test_enable_falls_before_settle_window_ends(tmp_path):

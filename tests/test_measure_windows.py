@@ -397,8 +397,9 @@ def test_wake_bench_cases(tmp_path):
     assert [case.settle_pts for case in wake.cases] == pytest.approx([2.0, 1.0], abs=0.01)
     values = figures(run("wake", path))
     assert [name for name, _ in values] == [
-        "locked", "final_drift_pts", "ready_us", "ready_edges", "locked", "settle_pts",
-        "ready_us", "ready_edges", "locked", "settle_pts", "ready_faults"]
+        "locked", "final_drift_pts", "ready_us", "ready_edges", "ready_pts", "locked",
+        "settle_pts", "ready_us", "ready_edges", "ready_pts", "locked", "settle_pts",
+        "ready_faults"]
     delay = ((28 - 0.3) * PERIOD + 100e-9) * 1e6
     assert [value for name, value in values if name == "ready_us"] == pytest.approx(
         [delay, delay], abs=1e-3)
