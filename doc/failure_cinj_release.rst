@@ -31,14 +31,17 @@ against 3.3 ns in the extracted netlist, so the overlap comes from the drawn
 wiring on LKN and LKP (which of its loads sets it is not shown). ILO1
 (ilo_a2p, schematic) keeps 0.998 of its charge on both sides at tt.
 
-3. Handling
------------
+3. Fix
+------
 
-The model bench measures the charge that each side keeps as its C_INJ lets
-go, from the block locked to an ideal LK, and the model carries it in the
-edge recursion as 1 - beta = kept / (1 + r). With it the model's static duty
-moves from about 36 % to about 49 % at tt. The circuit is unchanged; making
-the C_INJ switch phases break-before-make in ilo_osc would remove the loss.
+The lock phases of ilo_osc are break-before-make: LKN = NOR(LK, LKP) and
+LKP = NOR(NOT LK, LKN), so each phase rises only once the other has
+fallen and MI1 and MI2 of a side never conduct together. ILO1 (ilo_a2p)
+shares the cell, and the drawn ilo_bp carries the same ten devices
+(0.3u/0.5u PMOS, 0.15u/0.5u NMOS). With the loss gone ILO2 runs early, so
+it is re-centred at tt by its C_L, 17.375 um a side instead of 17 um
+(section 6). The model bench still measures the kept share and the
+model still carries it, as 1 - beta = kept / (1 + r).
 
 4. Evidence
 -----------
@@ -92,8 +95,38 @@ the corners about tt would fall from -9.1 and +8.6 points to about -2.7
 and +1.3, once ILO2 is re-centred at tt; the model sits 11 points from the
 core at fast, so that figure is the less certain.
 
-The fix is not landed. It needs the phase generator in ilo_osc, which
-ILO1 (ilo_a2p) shares, the drawn ilo_bp redrawn and checked, and ILO2
-re-centred at tt by about 3 % of its frequency: by its C_L rather than by
-its master, because lowering the master by 3 % would bring the
-ILO2-to-replica ratio to about 1.011, at the edge of its row.
+ILO2 was re-centred by its C_L rather than by its master, because
+lowering the master by 3 % would bring the ILO2-to-replica ratio to
+about 1.011, at the edge of its row.
+
+6. Landed
+---------
+
+The drawn ilo_bp with the ten lock-phase devices passes
+``signoff run signoff/ilo_bp.toml`` (DRC, LVS, extraction, injection
+ratio at tt, slow and fast, the planted fault caught). The static deck
+(schematic with the extracted ilo_bp, from the loop preset) at tt
+placed the C_L: 17.1 um gave 39.66 %, 17.25 um 45.26 %, 17.35 um
+49.06 % and 17.4 um 51.12 % (scratch copies, not kept; 17.1 to 17.35 um
+on the bias cell before the follower boost, whose preset and boost act
+only while RUN is low). At 17.375 um the static sweeps (1.5 ms,
+runs/static_*.txt) settle at:
+
++--------+-----------+-------------------+-------------------+
+| Corner | Duty      | Before (17 um)    | ILO1, ILO2 after  |
+|        |           |                   | the LOCK rise     |
++========+===========+===================+===================+
+| tt     | 50.42 %   | 49.69 %           | 77.9, 168.6 deg   |
++--------+-----------+-------------------+-------------------+
+| slow   | 51.30 %   | 40.59 %           | 75.2, 167.5 deg   |
++--------+-----------+-------------------+-------------------+
+| fast   | 49.06 %   | 58.26 %           | 145.3, 233.4 deg  |
++--------+-----------+-------------------+-------------------+
+
+ILO2 now sits 88 to 92 degrees behind ILO1 at every corner. Four of the
+five crossings are met (0.80 to 1.99 points, runs/crossed/); ff with
+worst-case passives locks near 49.1 % but drifts 0.041 point a lock
+period at 1.5 ms, so it gives no figure. The deck was lengthened from
+1 ms to 1.5 ms because at fast the oscillators slip for up to 500 us
+after RUN before they pull in. ILO1 at fast still sits near the end of
+its lock range, and the loop bench at fast slips a cycle after its kick.

@@ -151,8 +151,11 @@ ilo_bp). Which of the two changes ended the slip was not run apart. ILO1
 still sits 144.5 degrees after the LOCK rise there, against 77.6 at tt, so
 it is near the end of its lock range, and the loop bench's kick at fast
 now makes Q1 drop an edge in the lock period at 401.7 us, where the netlist
-before the change read 0.601 (runs/loop_fast.txt). The transconductor's
+before the change read 0.601 (runs/pump_trim_netlist/loop_fast.txt). The transconductor's
 standing sink, 0.575 of the replica current at fast against 0.455 at tt,
 is still the cause named in section 5, and a tail whose sink keeps its tt
-share is still the fix; it is not built. loop_stability at fast and
-static_duty_corners at fast stay on the pending list.
+share is still the fix; it is not built. With the break-before-make lock
+phases and ILO2's C_L at 17.375 um the static duty at fast is 49.06 %, but
+ILO1 still sits 145.3 degrees after the LOCK rise and the loop bench at
+fast slips a cycle after its kick (runs/loop_fast.txt), so loop_stability
+at fast stays on the pending list.

@@ -67,3 +67,28 @@ too small", first node of the macro netlist) on a LOCK rising edge: at
 247.6 us when LOCK starts 0.5 us later. This is the stop on a LOCK rising
 edge that the always-on bench already shows at slow (Simulator stops at
 IREF and EN_B, section 6). The wake rows at slow therefore have no figure.
+
+5. Landed
+---------
+
+On the landed netlist (boost, break-before-make lock phases, ILO2 C_L
+17.375 um), make sweep-wake-CORNER (schematic with the extracted
+ilo_bp, runs/wake_*.txt):
+
++--------+-----------+-------------------+-------------------------------+
+| Corner | READY     | At READY, worst   | Before (pump and trim         |
+|        | after EN  | window after it   | netlist)                      |
++========+===========+===================+===============================+
+| tt     | 893.5 us  | 0.04, 0.07 pts    | not run on that netlist       |
++--------+-----------+-------------------+-------------------------------+
+| slow   | stop at   | no figure         | stop at 155.6 us              |
+|        | 155.6 us  |                   |                               |
++--------+-----------+-------------------+-------------------------------+
+| fast   | 893.5 us  | 0.17, 0.22 pts    | unlocked at READY and at the  |
+|        |           |                   | end of the run                |
++--------+-----------+-------------------+-------------------------------+
+
+Every Q1 window from READY to the end of the run is locked at tt and
+fast. RUN rises 69.6 us after EN. The boost and the wider preset act
+only while RUN is low; the static, loop and centring decks start from
+the loop preset's operating point, which the boost leaves where it was.

@@ -57,13 +57,13 @@ runs/, so its outcome is given in words, without a figure.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| tone_response_typical, modulation at 2.5 kHz, 20 mV (core deck) | at least 3 pts | 3.82 pts | | | CI |
-| tone_response_corners (core deck) | at least 2 pts | 3.82 pts | 2.75 pts | 7.01 pts | CI |
+| tone_response_typical, modulation at 2.5 kHz, 20 mV (core deck) | at least 3 pts | 4.02 pts | | | CI |
+| tone_response_corners (core deck) | at least 2 pts | 4.02 pts | 2.85 pts | no figure: the simulator stops at 61.6 us | CI |
 | bandpass_selectivity, 2.5 kHz over 625 Hz (core deck) | at least 6 dB | no figure: duty spread 1.28 pts about the two-tone fit, above the 1-pt lock limit | no figure: spread 2.02 pts | not run | sweep tone_pair |
-| listen_power, four lock periods before READY | at most 500 nW | 371 nW (VDDA 279 nA, VDDD 11.7 nA, always-on 18.4 nA); the 300 nW stretch row is missed | | | CI |
+| listen_power, four lock periods before READY | at most 500 nW | 379 nW; the 300 nW stretch row is missed | | | CI |
 | powerdown_current | at most 30 nA | | | 7.79 nA | CI |
-| centring_contraction (project), 30 mV step down from the loop preset | at most 0.85 a lock period | 0.656 | 0.697 | 0.624 | CI |
-| centring_settle (project) | at most 854 us | 534.7 us | 534.7 us | 534.7 us | CI |
+| centring_contraction (project), 30 mV step down from the loop preset | at most 0.85 a lock period | 0.682 | 0.695 | 0.695 | CI |
+| centring_settle (project) | at most 854 us | 534.7 us | 595.7 us | 656.7 us | CI |
 | ilo2_replica_ratio_typical, _corners (project), bias cell at the preset | 1.010 to 1.062 | 1.042 | 1.039 | 1.047 | CI |
 | IREF swing over the tone fit window, an upper bound of the comparator kick (printed, no row) | | 15.7 mV | 13.8 mV | 17.1 mV | CI |
 | pd_out_low (project) | at most 0.06 V | | | 0.5 uV | CI |
@@ -78,7 +78,7 @@ runs/, so its outcome is given in words, without a figure.
 | wakeup_duty_settled, every Q1 window from READY on against the last eight | at most 5 pts | 0.07 pts (0.04 at READY), all locked | no figure: simulator stop at 155.6 us | 0.22 pts (0.17 at READY), all locked | sweep wake |
 | static_duty_trimmed, trim spans | at most 2 pts; at least 12 pts | no search figure: codes 8 and 0 stopped (simulator), code 15 settled at 63.79 %; code 9 gives 0.31 pts | not run | not run | sweep trim, static |
 | offset_sigma | at most 4 pts | 4.17 pts over the 37 of 40 samples that settle (3 drift above 0.02 pt a period, so signoff gives no figure) | | | make offset |
-| model_agreement, real-number model against the core static duty | at most 3 pts | 1.12 pts (model 48.57 %, core 49.69 %) | fails: 3.67 pts (model 44.26 %, core 40.59 %) | fails: 11.45 pts (model 69.70 %, core 58.26 %) | CI model |
+| model_agreement, real-number model against the core static duty | at most 3 pts | 1.28 pts (model 51.70 %, core 50.42 %) | 2.52 pts (model 53.83 %, core 51.30 %) | fails: 16.98 pts (model 66.04 %, core 49.06 %) | CI model |
 | sequencer_bench, sequencer_reset (Icarus, RTL in the wake-up model) | 0 | 0 failures, 0 unknown outputs | | | CI logic |
 | sequencer_routed, slacks (stock OpenROAD flow, 5 % derate) | 0, at least 0 ns | 0 violations | setup 24,413 ns, hold 0.418 ns | setup 24,414 ns, hold 0.177 ns | CI flow |
 | ilo1_injection_ratio (project), r1 of ilo_a2p | at least 0.40 | 0.502 | 0.502 | 0.484 | CI |
