@@ -141,20 +141,22 @@ configuration in signoff/ and prints signoff/pending.
 
 ## 6. Cost
 
-`.ci/run` on a clean clone of 047b770 with the stock ngspice build
-(FARM_NGSPICE=0) took 23.6 minutes of wall time (1,417 s, 2026-12-22,
+`.ci/run` on a clean clone of 6585b32 with the stock ngspice build
+(FARM_NGSPICE=0) took 37.3 minutes of wall time (2,235 s, 2026-12-23,
 eight cores, nothing else running) and ended with SIGNOFF PASS for ilo_bp
-and SIGNOFF OPEN for tobilo, with 18 of 31 spec items passed and 4 of 4
-faults caught; the clean run of 505966e, the same circuit and benches,
-took 24.1 minutes. The clean run of a80ced8 took 24.5 minutes, and an earlier
+and SIGNOFF OPEN for tobilo, with 17 of 31 spec items passed and 4 of 4
+faults caught; the run of 8475292, the same circuit and benches, took
+39.8 minutes and failed only because the tone row at fast was not yet on
+the pending list. The clean run of 047b770, before the static deck went
+from 1 ms to 1.5 ms, took 23.6 minutes and that of 505966e took 24.1 minutes. The clean run of a80ced8 took 24.5 minutes, and an earlier
 clean run of 5c283a5, with the same benches, took 78 minutes (4,661 s) on
 2026-12-21, so the wall time varies by a factor of three from run to
 run; the cause was not traced. Nearly all of it is `signoff run
 signoff/tobilo.toml` (1,287 s for its spec check and 43 s for its four
 faults), whose longest jobs are the power bench at tt (20 whole-macro lock
 periods), the tone bench (43 core lock periods at each corner), the
-centring bench and the model bench (block runs and a 1 ms core static run
-at each corner). The model bench runs up to three ngspice processes at
+centring bench and the model bench (block runs and a core static run
+at each corner, 1.5 ms since the static deck was lengthened). The model bench runs up to three ngspice processes at
 once, so the first wave of jobs holds more processes than cores, and the
 centring runs at slow and fast start only when it ends. The run before the
 model bench was added took 40 minutes.
