@@ -140,7 +140,7 @@ T {C_L, C_INJ and the replica loads} 800 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CLA model=cap_cmim w=17.375e-6 l=17.375e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 1 {name=l75 lab=CLA}
 C {lab_pin.sym} 800 -170 0 1 {name=l76 lab=VSS}
-T {C_L, 453 fF of a 529 fF node; 17.375 um a side centres the static duty at tt} 820 -250 0 0 0.2 0.2 {}
+T {C_L, 453 fF by area (434 fF at 17 um); 17.375 um a side centres the static duty at tt} 820 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CLB model=cap_cmim w=17.375e-6 l=17.375e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 1 {name=l77 lab=CLB}
 C {lab_pin.sym} 1000 -170 0 1 {name=l78 lab=VSS}

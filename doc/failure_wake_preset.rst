@@ -26,7 +26,7 @@ it sat below VLOOPC (1.04 V against 1.15 V at 35 us after EN), with the
 follower cut off, and rose at about 1.9 mV/us. VLOOP is pulled up only by
 the follower's 20 nA bias, and it carries the gates of the three masters,
 the preset device and, at TRIM = 9, six trim units (0.6u/47u each), about
-10 pF. The preset loop closes round that slow follower, so the preset
+10 pF by that slew at 20 nA. The preset loop closes round that slow follower, so the preset
 integrated far past its target before VLOOP caught up, and VLOOP then
 went on to 1.29 V, where the masters are off. RUN rose 70 us after EN
 with VLOOPC near 1.18 V. From there only the pump's late-error sink
@@ -45,8 +45,11 @@ the follower's own current density, so VLOOP keeps the same drop to
 VLOOPC and nothing moves when they switch off at RUN; VLOOP now slews up
 at 100 nA. The preset is widened from two to three units (MPD 6u/20u,
 MP0 1.32u/10u), the same target at 13.2 nA, so it moves VLOOPC at
-6.6 mV/us and the cold preset lands before RUN at every corner where it
-has run. The pump keeps its stacked sources, so the centring rows keep
+about 6.6 mV/us. The preset still overshoots on the landed netlist
+(VLOOPC peaks at 0.694 V at tt and 1.155 V at fast), but it is back
+within 21 mV of its balance at tt and 42 mV at fast when RUN rises
+(wake sweeps, section 5), so the pump no longer has a large error to
+return. The pump keeps its stacked sources, so the centring rows keep
 their matched early and late currents. The boost costs nothing once RUN
 is high and nothing in power-down, where VDDA is off.
 

@@ -76,8 +76,8 @@ runs/, so its outcome is given in words, without a figure.
 | oscillator_startup | at most 300 us | 519 us or more (netlist before the drawn ilo_bp); the sweep on the drawn-ilo_bp netlist before the pump and trim change was stopped by hand after three of five start states | not run | not run | sweep startup |
 | wakeup_time, whole macro from cold, 1.5 ms | at most 1000 us | 893.5 us | no figure: the simulator stops at 155.6 us on a LOCK rising edge | 893.5 us | sweep wake |
 | wakeup_duty_settled, every Q1 window from READY on against the last eight | at most 5 pts | 0.07 pts (0.04 at READY), all locked | no figure: simulator stop at 155.6 us | 0.22 pts (0.17 at READY), all locked | sweep wake |
-| static_duty_trimmed, trim spans | at most 2 pts; at least 12 pts | no search figure: codes 8 and 0 stopped (simulator), code 15 settled at 63.79 %; code 9 gives 0.31 pts | not run | not run | sweep trim, static |
-| offset_sigma | at most 4 pts | 4.17 pts over the 37 of 40 samples that settle (3 drift above 0.02 pt a period, so signoff gives no figure) | | | make offset |
+| static_duty_trimmed, trim spans | at most 2 pts; at least 12 pts | no search figure (netlist before the break-before-make lock phases): codes 8 and 0 stopped (simulator), code 15 settled at 63.79 %; code 9 now gives 0.42 pts in the static sweep | not run | not run | sweep trim, static |
+| offset_sigma | at most 4 pts | 4.17 pts over the 37 of 40 samples that settle (3 drift above 0.02 pt a period, so signoff gives no figure), on the netlist before the break-before-make lock phases, not rerun | | | make offset |
 | model_agreement, real-number model against the core static duty | at most 3 pts | 1.28 pts (model 51.70 %, core 50.42 %) | 2.52 pts (model 53.83 %, core 51.30 %) | fails: 16.98 pts (model 66.04 %, core 49.06 %) | CI model |
 | sequencer_bench, sequencer_reset (Icarus, RTL in the wake-up model) | 0 | 0 failures, 0 unknown outputs | | | CI logic |
 | sequencer_routed, slacks (stock OpenROAD flow, 5 % derate) | 0, at least 0 ns | 0 violations | setup 24,413 ns, hold 0.418 ns | setup 24,414 ns, hold 0.177 ns | CI flow |
